@@ -1,0 +1,47 @@
+# Chapip make targets
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise sparam power pwdn op wake eye stab startup
+
+corners_typical := tt
+corners_slow := ss_cold ss_hot
+corners_fast := ff_hot
+corner_list = $(or $(corners_$(CORNER)),$(CORNER))
+
+.PHONY: all tables bench test pytest signoff core model eye-long datasheet clean
+
+all: tables bench
+
+tables:
+	$(PYTHON) tables/sweep.py
+
+# every bench at the chosen corners, one bench and corner a run
+bench:
+	@set -e; for corner in $(corner_list); do for bench in $(BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim signoff/chapip.toml $$bench --corner $$corner; \
+	done; done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; set -eo pipefail; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)'; \
+	done
+
+# not built yet; each stands in signoff/pending
+core model eye-long datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

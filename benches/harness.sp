@@ -1,0 +1,46 @@
+* Chapip testbench harness, included by every bench
+
+* supply feed and current sense
+Vsupply vdd_source 0 {vdd}
+Rfeed vdd_source feed_mid 0.5
+Lfeed feed_mid feed_end 0.2n
+Vidd feed_end VCC 0
+
+* power-down drive
+* Each bench sets pwdn_rise and pwdn_fall (in seconds, rise before fall). A bench that never
+* powers down puts both beyond the end of its run.
+Vpwdn pwdn_drive 0 PWL(0 0 {pwdn_rise} 0 {pwdn_rise+50p} {vdd} {pwdn_fall} {vdd} {pwdn_fall+50p} 0)
+Rpwdn pwdn_drive PWDN 1k
+
+* photodiode model
+* The bench places the photocurrent source itself, from node 0 into pd.
+Cpd pd 0 80f
+Rpd pd 0 1meg
+Rsource pd IN 20
+
+* device under test
+xdut IN OUT PWDN VCC 0 chapip
+
+* load model of the limiting-amplifier input
+* Placed by each bench as xload OUT 0 la_load, except where the output port replaces it.
+.subckt la_load P N
+xres P N N rppd w=4u l=0.501u b=0
+xcap P N cap_cmim w=5.72u l=5.72u
+.ends la_load
+
+* stage currents in mA
+* Each emitter resistor has a replica here, with the geometry of its cell, carrying exactly
+* 1 mA, so its voltage is the resistance in kOhm at the corner being run. The replicas must
+* follow the cells when those change.
+Iref_re1 0 ref_re1 1m
+xref_re1 ref_re1 0 0 rsil w=10u l=5u b=0
+Iref_re 0 ref_re 1m
+xref_re ref_re 0 0 rsil w=2u l=3.88u b=0
+Iref_pulldown 0 ref_pulldown 1m
+xref_pulldown ref_pulldown 0 0 rppd w=2u l=1.35u b=0
+Iref_backterm 0 ref_backterm 1m
+xref_backterm ref_backterm 0 0 rppd w=6u l=0.88u b=0
+Bi_q1 i_q1 0 V=v(xdut.xcore.xin.e1)/v(ref_re1)
+Bi_qa i_qa 0 V=v(xdut.xcore.ea)/v(ref_re)
+Bi_qb i_qb 0 V=v(xdut.sense)/v(ref_re)
+Bi_qf i_qf 0 V=v(xdut.xef.e)/v(ref_pulldown)+(v(xdut.xef.e)-v(OUT))/v(ref_backterm)

@@ -1,0 +1,118 @@
+Chapip op bench: settled operating point unlit and at 110 uA of photocurrent
+.include harness.sp
+.include ../cells/chapip.sp
+
+.param pwdn_rise=1 pwdn_fall=2
+Ipd 0 pd DC 0
+xload OUT 0 la_load
+
+.control
+set num_threads=1
+option noinit
+
+* device lists
+* Every HBT on the chip, as collector and emitter nodes in the same order.
+set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
+set hbt_emitters = ( xdut.xcore.xin.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
+* Bias HBTs, as collector and base nodes in the same order.
+set bias_hbt_collectors = ( )
+set bias_hbt_bases = ( )
+* Bias MOS other than switches, as device paths (n.INSTANCE.nsg13_hv_nmos or _pmos).
+set bias_mos = ( )
+
+save v(OUT) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
+foreach node $hbt_collectors $hbt_emitters $bias_hbt_collectors $bias_hbt_bases
+  save v($node)
+end
+
+* Results of both cases live in the const plot, because each tran opens its own plot.
+* A failed let or meas keeps the old value, so each starts at a sentinel of 1e99.
+setplot const
+let vce_max = -1e99
+let headroom_min = 1e99
+let headroom_count = 0
+foreach name i_q1_ma i_qa_ma i_qb_ma i_qf_ma vout_v i_q1_lit_ma i_qa_lit_ma i_qb_lit_ma i_qf_lit_ma vout_lit_v
+  let $name = 1e99
+end
+
+* unlit, then lit, each 200 ns from its own operating point
+foreach lit 0 1
+  if $lit
+    alter Ipd dc = 110u
+  end
+  tran 0.1n 200n
+  let last = length(time) - 1
+
+  let k = 1
+  repeat $#hbt_collectors
+    let vce = 1e99
+    let vce = v($hbt_collectors[$&k])[last] - v($hbt_emitters[$&k])[last]
+    if vce gt const.vce_max
+      let const.vce_max = vce
+    end
+    let k = k + 1
+  end
+
+  let k = 1
+  repeat $#bias_hbt_collectors
+    let margin = -1e99
+    let margin = 0.3 - v($bias_hbt_bases[$&k])[last] + v($bias_hbt_collectors[$&k])[last]
+    if margin lt const.headroom_min
+      let const.headroom_min = margin
+    end
+    let const.headroom_count = const.headroom_count + 1
+    let k = k + 1
+  end
+
+  let k = 1
+  repeat $#bias_mos
+    let margin = -1e99
+    let margin = @$bias_mos[$&k][vds] - @$bias_mos[$&k][vdss]
+    if margin lt const.headroom_min
+      let const.headroom_min = margin
+    end
+    let const.headroom_count = const.headroom_count + 1
+    let k = k + 1
+  end
+
+  if $lit
+    let const.i_q1_lit_ma = v(i_q1)[last]
+    let const.i_qa_lit_ma = v(i_qa)[last]
+    let const.i_qb_lit_ma = v(i_qb)[last]
+    let const.i_qf_lit_ma = v(i_qf)[last]
+    let const.vout_lit_v = v(OUT)[last]
+  else
+    let const.i_q1_ma = v(i_q1)[last]
+    let const.i_qa_ma = v(i_qa)[last]
+    let const.i_qb_ma = v(i_qb)[last]
+    let const.i_qf_ma = v(i_qf)[last]
+    let const.vout_v = v(OUT)[last]
+  end
+end
+
+setplot const
+let failed = abs(vce_max) ge 1e98
+foreach name i_q1_ma i_qa_ma i_qb_ma i_qf_ma vout_v i_q1_lit_ma i_qa_lit_ma i_qb_lit_ma i_qf_lit_ma vout_lit_v
+  let failed = failed + (abs($name) ge 1e98)
+end
+if headroom_count gt 0
+  let failed = failed + (abs(headroom_min) ge 1e98)
+end
+if failed
+  echo "op bench: a measurement failed, no figures printed"
+  quit 1
+end
+
+let vce_max_v = vce_max
+print vce_max_v
+* No bias device listed means no headroom figure, so its row fails as not measured.
+if headroom_count gt 0
+  let bias_headroom_mv = headroom_min * 1e3
+  print bias_headroom_mv
+else
+  echo "op bench: no bias device is listed, bias_headroom_mv not printed"
+end
+print i_q1_ma i_qa_ma i_qb_ma i_qf_ma vout_v
+print i_q1_lit_ma i_qa_lit_ma i_qb_lit_ma i_qf_lit_ma vout_lit_v
+.endc
+.end

@@ -1,0 +1,151 @@
+Chapip stab bench: loop gain of every negative-feedback loop in the bias, Tian probe
+.include harness.sp
+.include ../cells/chapip.sp
+
+.param pwdn_rise=1 pwdn_fall=2
+Ipd 0 pd DC 0
+xload OUT 0 la_load
+
+* The harness's own chip stays idle on its own nodes. The loops are broken in a copy of the
+* top level below, which follows cells/chapip.sp with the bias split into its blocks.
+.subckt stab_top IN OUT PWDN VCC VSS vb1 vb1_fb vb1_rfb vccr vccr_fb sense sense_in
+
+XCTRL PWDN en VCC VSS bias_ctrl
+XCORE PWDN en pg pg2 nb VCC VSS bias_core
+XVB1 PWDN en pg2 vb1 vb1_fb vb1_rfb VCC VSS bias_vb1
+XREG PWDN en pg pg2 nb sense_in vccr vccr_fb VCC VSS bias_reg
+XHDR PWDN vccs VCC VSS bias_header
+
+XLT lt vb1 VSS coil L=0.166n
+XLIN IN b1 VSS coil L=0.078n
+Xcore IN b1 lt x1 lc1 ba lba x2 lca VSS core
+XLD1_1 lc1 vccr VSS coil L=0.21n
+XLS1_1 x1 ba VSS coil L=0.043n
+XLD2_1 lba vccr VSS coil L=0.623n
+XLD1_2 lca vccr VSS coil L=0.216n
+XLS1_2 x2 bb VSS coil L=0.551n
+XLD2_2 lbb vccr VSS coil L=0.485n
+Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=0.98u lrd1=0.84u
+XLD1_3 lcb vccs VSS coil L=0.266n
+XLS1_3 x3 bf VSS coil L=0.078n
+XLD2_3 lbf vccs VSS coil L=1.05n
+Xef bf lbf OUT VCC VSS out_ef
+XCD1 VCC VSS cap_cmim w=90u l=90u
+XCD2 VCC VSS cap_cmim w=90u l=90u
+XCD3 VCC VSS cap_cmim w=90u l=90u
+XCD4 VCC VSS cap_cmim w=90u l=90u
+.ends stab_top
+
+* own supply feed, photodiode model and load, as in the harness
+Rfeed_s vdd_source feed_s 0.5
+Lfeed_s feed_s vcc_s 0.2n
+Cpd_s pd_s 0 80f
+Rpd_s pd_s 0 1meg
+Rsource_s pd_s in_s 20
+xload_s out_s 0 la_load
+xstab in_s out_s PWDN vcc_s 0 vb1 vb1_fb vb1_rfb vccr vccr_fb sense sense_in stab_top
+
+* probes: a 0 V source from the driven node to the loop input, and a current into the driven node
+Vp_vb1 vb1 vb1_fb DC 0 AC 0
+Ip_vb1 0 vb1 DC 0 AC 0
+Vp_rep vb1 vb1_rfb DC 0 AC 0
+Ip_rep 0 vb1 DC 0 AC 0
+Vp_reg vccr vccr_fb DC 0 AC 0
+Ip_reg 0 vccr DC 0 AC 0
+Vp_trim sense sense_in DC 0 AC 0
+Ip_trim 0 sense DC 0 AC 0
+
+.control
+set num_threads=1
+save vb1 vccr sense i(vp_vb1) i(vp_rep) i(vp_reg) i(vp_trim)
+
+* loops in order: VB1 fast, VB1 replica trim, VCCR fast, VCCR trim
+set loops = ( vb1 rep reg trim )
+set nodes = ( vb1 vb1 vccr sense )
+let failed = 0
+let k = 1
+repeat 4
+  set loop = $loops[$&k]
+  set node = $nodes[$&k]
+
+  alter vp_$loop acmag = 1
+  ac dec 20 10 100g
+  let vx_v = v($node)
+  let ix_v = i(vp_$loop)
+  set voltage_plot = $curplot
+  alter vp_$loop acmag = 0
+  alter ip_$loop acmag = 1
+  ac dec 20 10 100g
+  let vx_i = v($node)
+  let ix_i = i(vp_$loop)
+  alter ip_$loop acmag = 0
+
+  * Tian's loop gain, positive at low frequency for negative feedback
+  let vx_v = {$voltage_plot}.vx_v
+  let ix_v = {$voltage_plot}.ix_v
+  let loopgain = -1/(1 - 1/(2*(ix_v*vx_i - vx_v*ix_i) + vx_v + ix_i))
+  let loopgain_db = db(loopgain)
+  let loopgain_deg = cph(loopgain)*180/pi
+  if loopgain_deg[0] gt 90
+    let loopgain_deg = loopgain_deg - 360
+  end
+  let last = length(loopgain_db) - 1
+
+  * crossover and phase margin, both falling crossings checked
+  let f_first = -1
+  let f_last = -1
+  meas ac f_first when loopgain_db=0 fall=1
+  meas ac f_last when loopgain_db=0 fall=last
+  let pm_first = 1e99
+  let pm_last = 1e99
+  if f_first gt 0
+    meas ac pm_first find loopgain_deg at=f_first
+    meas ac pm_last find loopgain_deg at=f_last
+  end
+  if (f_first le 0) | (abs(pm_first) ge 1e98) | (abs(pm_last) ge 1e98)
+    echo "stab bench: loop $loop has no 0 dB crossing or no phase there"
+    let failed = failed + 1
+  else
+    * cph can leave the phase a turn high, so bring both into (-270, 90]
+    if pm_first gt 90
+      let pm_first = pm_first - 360
+    end
+    if pm_last gt 90
+      let pm_last = pm_last - 360
+    end
+    let pm_deg = 180 + pm_first
+    if pm_last lt pm_first
+      let pm_deg = 180 + pm_last
+    end
+    print pm_deg
+  end
+
+  * gain margin at -180 degrees, or the attenuation at 100 GHz where the phase never gets there
+  let f_180 = -1
+  if vecmin(loopgain_deg) le -180
+    meas ac f_180 when loopgain_deg=-180 fall=1
+  end
+  let gm_db = 1e99
+  if f_180 gt 0
+    let gain_180 = 1e99
+    meas ac gain_180 find loopgain_db at=f_180
+    let gm_db = -gain_180
+  else
+    let gm_db = -loopgain_db[last]
+  end
+  if abs(gm_db) ge 1e98
+    echo "stab bench: loop $loop gain margin not measured"
+    let failed = failed + 1
+  else
+    print gm_db
+  end
+  echo "loop $loop"
+  let k = k + 1
+end
+
+if failed gt 0
+  echo "stab bench: $&failed loop measurements failed"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by readers who had no part in
+it and worked concrete cases by hand. The first review (DR-1 to DR-11) came before any
+design work and its fixes are in the plan. The second (DR-12 to DR-14) was read against the
+plan and the specification without simulation. The table keeps each failing case, how bad
+it was, what we did, and the bench or run of this project that shows it today. "Bench"
+means the ngspice deck under ``benches/`` that ``signoff run signoff/chapip.toml`` runs at
+every corner of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - VB1 as a diode replica of 70 to 160 Ohm carries R_T's return, so the input sees
+       117 to 205 Ohm at 10 MHz, a 7 to 12 dB low-frequency shelf, and the PRBS average
+       photocurrent moves VB1 by 8 mV with a 3 ns time constant.
+     - blocks zt, peaking, eye
+     - VB1 is a closed-loop buffer of a Q1 replica with its noise filter at the input,
+       decoupled by MIM.
+     - ac (zt_lf_db, peaking_db), eye, stab (VB1 loop)
+   * - DR-2
+     - Equal load drops of stage 1 and stage A contradicted the gain plan, putting X2 74 to
+       137 mV low and QB at 0.4 to 1.4 mA.
+     - blocks zt
+     - Stages A and B use about 65 mV of whole emitter drop (18 Ohm plus the HBT's own
+       3.6 Ohm at 3 mA), stage 1 and stage A drop about 250 mV each.
+     - op and ac (stage currents i_q1_ma to i_qf_ma)
+   * - DR-3
+     - VCCR at ss_cold needed more than the 0.175 V of dropout left after the supply feed.
+     - costs bias_headroom, blocks ss_cold
+     - VCCR is about 1.15 V at tt with the degeneration above, and the pass device keeps
+       0.2 V of dropout.
+     - op (bias_headroom_mv at ss_cold)
+   * - DR-4
+     - The follower's Vce reached 1.33 V at ff_hot unlit and 1.44 V lit at 110 uA.
+     - costs vce_max
+     - Stage B drops about 220 mV, QB and QF are Nx 8, and the op bench checks every HBT
+       lit and unlit.
+     - op (vce_max_v at 1.575 V, both cases)
+   * - DR-5
+     - An sparam bench with the load model left on OUT failed an ideal 50 Ohm output.
+     - costs the S22 stretch row
+     - The sparam bench removes the load model and drives OUT from a 50 Ohm port.
+     - sparam
+   * - DR-6
+     - The delta-Vbe core is a positive loop that never crosses 0 dB, so a stability probe
+       on it reads nonsense.
+     - costs loop_pm, loop_gm
+     - stab probes the negative-feedback loops only; the core is shown by startup.
+     - stab, startup
+   * - DR-7
+     - The kit draws a 10% area error for every npn13G2 instance, so replicas put QB
+       anywhere from 1.45 to 4.7 mA.
+     - costs zt_mismatch
+     - The regulator senses QB's own emitter. Q1, QA, QB and QF are each four separate
+       Nx 2 instances; no device uses m.
+     - ac at 10 samples (zt_mismatch, bw_mismatch, peaking_mismatch), stage currents
+       printed
+   * - DR-8
+     - Coil start values assume Cg/Cd of 3, and the coil ends add 7.5 fF/nH, so the start
+       values peak 5.5 dB.
+     - costs peaking, model_bw
+     - Coils were tuned with their end capacitance in the chain, and cells/chapip.sp gives
+       each coil as a fraction of its start value.
+     - ac (peaking_db); model (model_bw) not built yet
+   * - DR-9
+     - Self-heating lifts the gain by about 1 dB below 30 MHz, which a whole-sweep peaking
+       search reads as peaking.
+     - costs peaking
+     - peaking_db is searched from 0.5 GHz up; the low-frequency lift is zt_lf_db.
+     - ac
+   * - DR-10
+     - An eye run that starts on a bit level steps the average photocurrent by 50 uA at
+       t = 0.
+     - costs eye
+     - The eye bench starts from the operating point at the pattern average and runs one
+       PRBS7 period of warm-up.
+     - eye
+   * - DR-11
+     - A 20 pF VB1 capacitor charged by a 0.3 mA replica took 59 ns to settle.
+     - costs wake-up margin
+     - The VB1 buffer charges its decoupling with milliamps.
+     - wake

@@ -1,0 +1,16 @@
+VB1 noise far above its budget
+==============================
+
+Seen in a scratch .noise run at tt with the whole chip: VB1 carries 27 nV/rtHz at 10 MHz,
+8.4 nV/rtHz at 100 MHz and 2.2 nV/rtHz at 1 GHz, against 0.15 nV/rtHz above 50 MHz. This is
+not fixed.
+
+Cause. The 4.7 kOhm and 10 pF filter at REFB sits inside the replica loop, which crosses over
+near 96 MHz, so the loop undoes the filter and the noise of the reference, the filter
+resistor and the replica reaches VB1. The fast pair adds about 1.3 nV/rtHz of its own.
+
+Next step. The replica correction should become a low-gm integrator like the VCCR trim, with
+a crossover well below 1 MHz and its state held through power-down, and the filter should
+sit outside every loop. Even then the fast pair's own noise stays near 1 nV/rtHz up to a few
+hundred megahertz, so the 0.15 nV/rtHz budget needs either a quieter output stage or a
+larger VB1 capacitor.

@@ -1,0 +1,318 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import figures  # noqa: E402
+import prbs7  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "figures"
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def single_pole(freq, midband=500.0, pole=20e9, delay=0.0):
+    return midband / (1 + 1j * freq / pole) * np.exp(-2j * np.pi * freq * delay)
+
+
+FREQ = np.logspace(4, 11, 701)
+
+
+# frequency response
+
+def test_midband_and_bandwidth_of_a_single_pole():
+    response = single_pole(FREQ)
+    mid = figures.midband_db(FREQ, response)
+    # mean of -10 log10(1 + (f/fp)^2) over 0.5 to 2 GHz, by fine quadrature
+    fine = np.linspace(0.5e9, 2e9, 200001)
+    exact_mid = np.mean(20 * np.log10(500) - 10 * np.log10(1 + (fine / 20e9) ** 2))
+    assert mid == pytest.approx(exact_mid, abs=1e-4)
+    exact_bw = 20e9 * np.sqrt(10 ** ((3 - (mid - 20 * np.log10(500))) / 10) - 1)
+    assert figures.bandwidth(FREQ, response, mid) / 1e9 == pytest.approx(exact_bw / 1e9, rel=2e-3)
+
+
+def test_bandwidth_ignores_falls_below_the_start():
+    notch = single_pole(FREQ, pole=30e9) * np.where((FREQ > 1e8) & (FREQ < 1.2e8), 0.1, 1)
+    mid = figures.midband_db(FREQ, notch)
+    assert figures.bandwidth(FREQ, notch, mid) / 1e9 == pytest.approx(30, rel=0.02)
+
+
+def test_bandwidth_fails_without_a_fall():
+    flat = np.full(FREQ.shape, 500.0 + 0j)
+    with pytest.raises(figures.FigureError):
+        figures.bandwidth(FREQ, flat, figures.midband_db(FREQ, flat))
+
+
+def test_group_delay_of_a_pure_delay_is_flat():
+    response = single_pole(FREQ, pole=1e15, delay=25e-12)
+    centre, delay = figures.group_delay(FREQ, response)
+    assert np.allclose(delay[centre > 1e8] * 1e12, 25, rtol=1e-4, atol=0)
+    assert figures.delay_ripple(FREQ, response) * 1e12 == pytest.approx(0, abs=1e-3)
+
+
+def test_group_delay_ripple_of_a_single_pole():
+    # tau(f) = 1 / (2 pi fp (1 + (f/fp)^2)), falling from 0.5 to 17 GHz
+    pole = 20e9
+    tau = lambda f: 1 / (2 * np.pi * pole * (1 + (f / pole) ** 2))  # noqa: E731
+    ripple = figures.delay_ripple(FREQ, single_pole(FREQ, pole=pole, delay=40e-12))
+    assert ripple * 1e12 == pytest.approx((tau(0.5e9) - tau(17e9)) * 1e12, rel=0.01)
+
+
+def test_group_delay_ripple_sign_is_positive_for_rising_delay():
+    # a pole pair that peaks gives delay rising with frequency; the spread is still positive
+    q = 1.2
+    pole = 25e9
+    response = 1 / (1 - (FREQ / pole) ** 2 + 1j * FREQ / (q * pole))
+    assert figures.delay_ripple(FREQ, response) > 0
+
+
+def test_input_noise_density_of_white_output_noise():
+    density = 2e-9
+    result = figures.input_noise_density(FREQ, np.full(FREQ.shape, density ** 2), 500.0, 20e9)
+    expected = density * np.sqrt(40e9 - 10e6) / 500.0 / np.sqrt(20e9)
+    assert result * 1e12 == pytest.approx(expected * 1e12, rel=1e-6)
+
+
+def test_input_noise_density_ignores_noise_above_twice_the_bandwidth():
+    psd = np.where(FREQ < 45e9, 1e-18, 1e-12)
+    low = figures.input_noise_density(FREQ, psd, 500.0, 20e9)
+    assert low * 1e12 == pytest.approx(np.sqrt(1e-18 * (40e9 - 10e6)) / 500 / np.sqrt(20e9) * 1e12, rel=1e-6)
+
+
+def test_input_noise_density_needs_the_whole_band():
+    with pytest.raises(figures.FigureError):
+        figures.input_noise_density(FREQ, np.ones(FREQ.shape), 500.0, 60e9)
+
+
+# time response
+
+def test_settling_time_of_two_exponentials_in_either_order():
+    time = np.linspace(0, 1e-6, 200001)
+    event = 100e-9
+    after = np.clip(time - event, 0, None)
+    output = 0.2 + 0.1 * np.exp(-after / 10e-9)
+    supply = 0.02 * (1 - 0.9 * np.exp(-after / 20e-9))
+    # output leaves 10 mV at 10 ns ln(10), supply leaves 2% at 20 ns ln(0.9 / 0.02)
+    expected = max(10e-9 * np.log(10), 20e-9 * np.log(0.9 / 0.02))
+    bands = [10e-3, 0.02 * 0.02]
+    forward = figures.settling_time(time, [output, supply], bands, event)
+    backward = figures.settling_time(time, [supply, output], bands[::-1], event)
+    assert forward * 1e9 == pytest.approx(expected * 1e9, rel=1e-3)
+    assert backward * 1e9 == pytest.approx(expected * 1e9, rel=1e-3)
+
+
+def test_settling_time_of_a_drifting_signal_is_late():
+    time = np.linspace(0, 1e-6, 1001)
+    drift = time * 1e4
+    # within 1 mV of the final value only over the last 0.1 us
+    assert figures.settling_time(time, [drift], [1e-3], 0.5e-6) * 1e9 == pytest.approx(400, rel=1e-6)
+
+
+def test_settling_time_needs_data_after_the_event():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(figures.FigureError):
+        figures.settling_time(time, [time], [1e-3], 2e-6)
+
+
+def test_falling_edge_is_the_last_fall():
+    time = np.linspace(0, 100e-9, 10001)
+    drive = np.where((time > 10e-9) & (time < 60e-9), 1.5, 0.0)
+    assert figures.falling_edge(time, drive) * 1e9 == pytest.approx(60, abs=0.02)
+
+
+def test_live_error_takes_the_worst_stage_in_either_order():
+    point = [5.0, 3.0, 3.0, 6.0]
+    final = [5.0, 3.3, 2.9, 6.0]
+    assert figures.live_error_pct(point, final) == pytest.approx(10.0)
+    assert figures.live_error_pct(point[::-1], final[::-1]) == pytest.approx(10.0)
+
+
+def test_live_error_refuses_a_dead_operating_point():
+    with pytest.raises(figures.FigureError):
+        figures.live_error_pct([0.0, 3.0], [0.0, 3.0])
+
+
+# eye
+
+def nrz(bits, count, delay, rise_extra=0.0, isi=0.0, invert=False, edge=8e-12, ui=40e-12):
+    """Trapezoid NRZ with levels 0 and 1, a 1 after a 0 reaching only 1 - isi."""
+    points = [(0.0, float(bits[0]))]
+    for index in range(1, count):
+        previous, bit = bits[(index - 1) % len(bits)], bits[index % len(bits)]
+        level = 1.0 - isi if bit and not previous else float(bit)
+        start = index * ui + delay + (rise_extra if bit and not previous else 0.0)
+        points += [(start, points[-1][1]), (start + edge, level)]
+    time, value = (np.array(column) for column in zip(*points))
+    dense = np.arange(0, count * ui, 0.5e-12)
+    signal = np.interp(dense, time, value)
+    return dense, (1 - signal if invert else signal)
+
+
+BITS = prbs7.prbs7(127)
+
+
+@pytest.mark.parametrize("invert", [False, True])
+def test_eye_of_a_clean_trapezoid(invert):
+    time, signal = nrz(BITS, 381, delay=13e-12, invert=invert)
+    height, width = figures.eye_opening(time, signal, BITS, 40e-12, 127, 247)
+    assert height == pytest.approx(1.0, abs=1e-9)
+    assert width * 1e12 == pytest.approx(40, abs=0.3)
+
+
+def test_eye_height_and_width_with_isi_and_late_rising_edges():
+    time, signal = nrz(BITS, 381, delay=13e-12, rise_extra=6e-12, isi=0.2)
+    height, width = figures.eye_opening(time, signal, BITS, 40e-12, 127, 247)
+    assert height == pytest.approx(0.8, abs=1e-9)
+    # rising edges cross the mid level (0.4) later than falling ones (0.5 of 0.8 swing) do
+    rise_cross = 6e-12 + 0.4 / 0.8 * 8e-12
+    fall_cross = 0.5 * 8e-12
+    assert width * 1e12 == pytest.approx((40e-12 - (rise_cross - fall_cross)) * 1e12, abs=0.3)
+
+
+def test_eye_with_the_wrong_bits_is_closed():
+    time, signal = nrz(BITS, 381, delay=13e-12)
+    shuffled = BITS[64:] + BITS[:64]
+    height, width = figures.eye_opening(time, signal, shuffled[::-1], 40e-12, 127, 247)
+    assert height < 0 and width == 0
+
+
+def test_eye_needs_the_whole_window():
+    time, signal = nrz(BITS, 300, delay=13e-12)
+    with pytest.raises(figures.FigureError):
+        figures.eye_opening(time, signal, BITS, 40e-12, 127, 247)
+
+
+# pattern
+
+def test_prbs7_period_and_balance():
+    bits = prbs7.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert "".join(map(str, bits[:21])) == "111111100000010000011"
+
+
+def test_pattern_file_is_current():
+    assert (ROOT / "benches" / "prbs7_pwl.inc").read_text() == prbs7.render()
+
+
+def test_pattern_starts_at_the_average_and_keeps_its_edges():
+    points = prbs7.pwl_points(prbs7.prbs7(20))
+    assert points[0] == (0.0, prbs7.AVERAGE)
+    assert points[1] == pytest.approx((prbs7.EDGE, prbs7.HIGH))
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+# files and command line
+
+@pytest.mark.parametrize("case, name, columns", [
+    ("ac_garbled", "ac_response.txt", ["frequency", "real(v(out))", "imag(v(out))"]),
+    ("ac_header", "ac_response.txt", ["frequency", "real(v(out))", "imag(v(out))"]),
+    ("noise_nan", "noise_spectrum.txt", ["frequency", "onoise_spectrum"]),
+    ("wake_missing_column", "wake_tran.txt",
+     ["time", "v(out)", "i(vidd)", "v(pwdn_drive)", "v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]),
+])
+def test_garbled_tables_fail(case, name, columns):
+    with pytest.raises(figures.FigureError):
+        figures.read_table(CASES / case / name, columns)
+
+
+def test_missing_and_empty_tables_fail(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.read_table(tmp_path / "absent.txt", ["time", "v(out)"])
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(figures.FigureError):
+        figures.read_table(tmp_path / "empty.txt", ["time", "v(out)"])
+
+
+@pytest.mark.parametrize("bench, case", [
+    ("ac", "ac_garbled"), ("ac", "ac_header"), ("eye", "eye_short"),
+    ("noise", "noise_nan"), ("wake", "wake_missing_column"), ("eye", "absent"),
+])
+def test_command_fails_and_prints_nothing(bench, case, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
+    assert figures.main([bench]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_fails_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main(["ac"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_prints_the_ac_figure(tmp_path, monkeypatch, capsys):
+    response = single_pole(FREQ, pole=1e15, delay=25e-12)
+    write_table(tmp_path / "ac_response.txt", ["frequency", "real(v(OUT))", "imag(v(OUT))"],
+                [FREQ, response.real, response.imag])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["ac"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "gd_ripple_ps" and abs(float(value)) < 1e-3
+
+
+def test_command_wake_refuses_a_dead_wake_up(tmp_path, monkeypatch, capsys):
+    stages = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
+    write_table(tmp_path / "wake_op.txt", ["out"] + stages, [[0.2], [5.0], [3.0], [3.0], [6.0]])
+    time = np.linspace(0, 1.5e-6, 3001)
+    asleep = (time > 10e-9) & (time < 510e-9)
+    drive = np.where(asleep, 1.5, 0.0)
+    # the bias stays dead after PWDN falls, so every final value is a dead one
+    dead = time > 10e-9
+    columns = [time, np.where(dead, 0.0, 0.2), np.where(dead, 1e-9, 0.02), drive]
+    columns += [np.where(dead, 0.0, level) for level in (5.0, 3.0, 3.0, 6.0)]
+    write_table(tmp_path / "wake_tran.txt", ["time", "v(OUT)", "i(vidd)", "v(pwdn_drive)"] + stages,
+                columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["wake"]) == 1
+    assert "t_ns" not in capsys.readouterr().out
+
+
+def test_command_wake_times_a_live_wake_up(tmp_path, monkeypatch, capsys):
+    stages = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
+    write_table(tmp_path / "wake_op.txt", ["out"] + stages, [[0.2], [5.0], [3.0], [3.0], [6.0]])
+    time = np.linspace(0, 1.51e-6, 15101)
+    asleep = (time > 10e-9) & (time < 510e-9)
+    drive = np.where(asleep, 1.5, 0.0)
+    awake = np.clip(time - 510e-9, 0, None)
+    recovery = np.where(asleep, 0.0, 1 - np.exp(-awake / 10e-9) * (time >= 510e-9))
+    columns = [time, 0.2 * recovery, 0.02 * recovery, drive]
+    columns += [level * recovery for level in (5.0, 3.0, 3.0, 6.0)]
+    write_table(tmp_path / "wake_tran.txt", ["time", "v(OUT)", "i(vidd)", "v(pwdn_drive)"] + stages,
+                columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # output leaves 10 mV of 0.2 V at 10 ns ln(20), supply 2% at 10 ns ln(50)
+    assert float(printed["t_ns"]) == pytest.approx(10 * np.log(50), rel=2e-3)
+    assert float(printed["live_err_pct"]) < 1e-6
+
+
+# harness
+
+def device_geometry(path, instance):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance.lower():
+            model = next(field for field in fields if field in ("rppd", "rsil", "rhigh"))
+            sizes = sorted(field.lower() for field in fields if "=" in field)
+            return model, sizes
+    raise AssertionError(f"{instance} not found in {path}")
+
+
+@pytest.mark.parametrize("cell, instance, replica", [
+    ("tia_in.sp", "XRE1", "xref_re1"),
+    ("gain_stage.sp", "XRE", "xref_re"),
+    ("out_ef.sp", "XRPD", "xref_pulldown"),
+    ("out_ef.sp", "XRBT", "xref_backterm"),
+])
+def test_stage_current_replicas_follow_the_cells(cell, instance, replica):
+    harness = ROOT / "benches" / "harness.sp"
+    assert device_geometry(harness, replica) == device_geometry(ROOT / "cells" / cell, instance)
