@@ -104,6 +104,19 @@ def bandwidth(freq, response, reference_db, start=2e9):
     raise FigureError("the response never falls 3 dB below the midband")
 
 
+def low_corner(freq, response, reference_db, start=0.5e9):
+    """Highest frequency below start where the response falls 3 dB below reference_db."""
+    level = reference_db - 3
+    gain = magnitude_db(response)
+    for index in range(len(freq) - 1, 0, -1):
+        if freq[index] > start:
+            continue
+        if gain[index] >= level > gain[index - 1]:
+            fraction = (gain[index] - level) / (gain[index] - gain[index - 1])
+            return freq[index] - fraction * (freq[index] - freq[index - 1])
+    raise FigureError("the response never falls 3 dB below the midband at low frequency")
+
+
 def group_delay(freq, response):
     """Group delay at the midpoints of the sweep, from the unwrapped phase."""
     phase = np.unwrap(np.angle(response))
@@ -242,8 +255,11 @@ def eye_opening(time, signal, bits, unit_interval, first_bit, bit_count,
 def figures_ac(folder):
     data = read_table(folder / "ac_response.txt",
                       ["frequency", "real(v(out))", "imag(v(out))"], min_rows=100)
+    freq = data["frequency"]
     response = data["real(v(out))"] + 1j * data["imag(v(out))"]
-    return {"gd_ripple_ps": delay_ripple(data["frequency"], response) * 1e12}
+    # the low corner that the VCCR trim loop sets, for the datasheet
+    corner = low_corner(freq, response, midband_db(freq, response))
+    return {"gd_ripple_ps": delay_ripple(freq, response) * 1e12, "lf_corner_khz": corner / 1e3}
 
 
 def figures_noise(folder):

@@ -89,3 +89,29 @@ every corner of the row.
      - costs wake-up margin
      - The VB1 buffer charges its decoupling with milliamps.
      - wake
+   * - DR-12
+     - At the intended point a rise of VCCR lowers X2 (1 - 2.7 = -1.7 mV per mV), so the
+       regulator must lower VCCR when QB's drop is small. Power-down leaves VCCR at 0 V and
+       QB off, so the loop holds VCCR at 0 V and the receiver never wakes.
+     - blocks wake-up
+     - The regulator has the polarity that is stable at the intended point, and its
+       reference cannot fall below 1.06 to 1.1 V while enabled, which lies between the false
+       and the intended solution at every corner.
+     - wake (t_ns, live_err_pct), startup (live_err_pct)
+   * - DR-13
+     - A regulator that holds QB's emitter drop, which carries the signal, cancels the data
+       below its loop bandwidth (baseline wander of about 25% at a BER of 1e-12 for a 10 MHz
+       corner), and no binding row sees it.
+     - costs sensitivity
+     - A fast loop holds VCCR at a reference, and QB's drop only trims that reference, with
+       a loop crossover below 100 kHz. The trim state is held through power-down, so
+       wake-up does not wait for it. The model must carry this corner (not built yet).
+     - stab (trim loop), ac (sweep from 10 kHz, lf_corner_khz)
+   * - DR-14
+     - A bias that never starts passes startup (a dead chip has a current ratio of 1.00)
+       and wake (its final values are dead too).
+     - hides a dead chip
+     - startup and wake compare every stage current with an op analysis in the same deck
+       and fail when any stage is below 0.5 mA (startup) or 0.1 mA (wake) at the op. The
+       project rows startup_live and wake_live hold the error to 2%.
+     - startup (startup_live), wake (wake_live)

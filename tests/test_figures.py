@@ -50,6 +50,33 @@ def test_bandwidth_fails_without_a_fall():
         figures.bandwidth(FREQ, flat, figures.midband_db(FREQ, flat))
 
 
+def high_pass(freq, corner):
+    return 1j * freq / corner / (1 + 1j * freq / corner)
+
+
+def test_low_corner_of_a_first_order_high_pass():
+    response = single_pole(FREQ, pole=30e9) * high_pass(FREQ, 200e3)
+    mid = figures.midband_db(FREQ, response)
+    assert figures.low_corner(FREQ, response, mid) / 1e3 == pytest.approx(200, rel=0.005)
+
+
+def test_low_corner_takes_the_highest_fall_in_either_order():
+    # a dip of 10 dB between 0.9 and 1.1 MHz, above and then below the high-pass corner
+    base = single_pole(FREQ, pole=30e9)
+    dip = lambda low, high: np.where((FREQ > low) & (FREQ < high), 10 ** (-10 / 20), 1)  # noqa: E731
+    above = base * high_pass(FREQ, 100e3) * dip(0.9e6, 1.1e6)
+    below = base * high_pass(FREQ, 2e6) * dip(0.18e6, 0.22e6)
+    assert 1.1e6 <= figures.low_corner(FREQ, above, figures.midband_db(FREQ, above)) < 1.13e6
+    assert figures.low_corner(FREQ, below, figures.midband_db(FREQ, below)) / 1e6 == \
+        pytest.approx(2, rel=0.005)
+
+
+def test_low_corner_fails_on_a_low_frequency_lift():
+    lift = single_pole(FREQ, pole=30e9) * (1 + 0.2 / (1 + 1j * FREQ / 30e6))
+    with pytest.raises(figures.FigureError):
+        figures.low_corner(FREQ, lift, figures.midband_db(FREQ, lift))
+
+
 def test_group_delay_of_a_pure_delay_is_flat():
     response = single_pole(FREQ, pole=1e15, delay=25e-12)
     centre, delay = figures.group_delay(FREQ, response)
@@ -248,14 +275,18 @@ def test_command_fails_without_a_run_folder(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_command_prints_the_ac_figure(tmp_path, monkeypatch, capsys):
-    response = single_pole(FREQ, pole=1e15, delay=25e-12)
+def test_command_prints_the_ac_figures(tmp_path, monkeypatch, capsys):
+    corner = 100e3
+    response = single_pole(FREQ, pole=1e15, delay=25e-12) * high_pass(FREQ, corner)
     write_table(tmp_path / "ac_response.txt", ["frequency", "real(v(OUT))", "imag(v(OUT))"],
                 [FREQ, response.real, response.imag])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["ac"]) == 0
-    name, value = capsys.readouterr().out.split(" = ")
-    assert name == "gd_ripple_ps" and abs(float(value)) < 1e-3
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the high-pass alone adds delay fl / (2 pi (fl^2 + f^2)), falling with frequency
+    tau = lambda f: corner / (2 * np.pi * (corner ** 2 + f ** 2))  # noqa: E731
+    assert float(printed["gd_ripple_ps"]) == pytest.approx((tau(0.5e9) - tau(17e9)) * 1e12, rel=0.01)
+    assert float(printed["lf_corner_khz"]) == pytest.approx(100, rel=0.005)
 
 
 def test_command_wake_refuses_a_dead_wake_up(tmp_path, monkeypatch, capsys):

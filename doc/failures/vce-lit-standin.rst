@@ -9,5 +9,8 @@ Cause. The photocurrent lifts Q1's base by 5.5 mV through R_T, Q1 gains 8.5% and
 so QA loses current and X2 rises. With VCCR held fixed, QB went from 2.96 to 4.90 mA, X3
 fell and QF's emitter with it.
 
-Fix. The VCCR regulator holds QB's emitter drop, which returns QB to its current when lit.
-The row is judged with the transistor bias in place.
+Fix. The VCCR regulator holds QB's emitter drop, so QB returns to its current when lit.
+With the transistor bias in place, the op bench at tt and 1.575 V (``signoff sim
+signoff/chapip.toml op --corner tt``, schematic) gives QB 3.38 mA unlit and 3.40 mA lit, and
+the largest Vce is 1.237 V. Over the four corners of ``signoff run`` the worst was 1.273 V,
+at ss_cold with vdd 1.575 V.
