@@ -151,14 +151,19 @@ repeated after a fix of the phase wrap in the bench, the other corners were not.
 Open items
 ----------
 
+* Wake-up. The wake bench gives 204 ns at tt (schematic) against the specification's 100 ns.
+  In a scratch transient of the same bench at tt, PG2 is within 5 mV of its final value
+  63 ns after PWDN falls, VB1 within 1 mV at 123 ns and VCCR within 2 mV at 208 ns, with VCCR
+  overshooting to 1.27 V. See ``doc/failures/bias-wake-time.rst``.
+* Rail impedance. In a scratch AC run at tt with a test current into each rail (schematic),
+  VB1 shows 0.41 Ohm at 10 kHz, rising to 10 Ohm at 100 MHz and 12.9 Ohm at 316 MHz, and VCCR
+  0.08 Ohm at 10 kHz, rising to 25 Ohm at 32 MHz. Both peaks shape the signal response. See
+  ``doc/failures/bias-rail-impedance.rst``.
 * Cold start. The trim must move from mid-range to the corner's value after the chain comes
   up, and at a crossover below 100 kHz 2 us is not enough: live_err_pct is 14 to 15 at
   ss_cold and ff_hot. idd_ratio passes all the same, because stage currents trade against
   each other.
 * VB1 noise. A .noise run at tt (scratch deck, not a bench) gave 27 nV/rtHz at 10 MHz,
   8.4 nV/rtHz at 100 MHz and 2.2 nV/rtHz at 1 GHz at VB1, against 0.15 nV/rtHz above
-  50 MHz. The replica loop crosses over near 96 MHz, so the 4.7 kOhm filter inside it
-  filters nothing. See ``doc/failures/bias-vb1-noise.rst``.
-* Wake-up. In a scratch transient at tt, VB1 settled about 110 ns and VCCR about 190 ns
-  after PWDN fell, with VCCR overshooting to 1.24 V. The wake bench was not run.
-* VB1 output impedance was not measured.
+  50 MHz. Most of the low-frequency part is the noise of the PG2 line. See
+  ``doc/failures/bias-vb1-noise.rst``.
