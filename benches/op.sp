@@ -5,6 +5,8 @@ Chapip op bench: settled operating point unlit and at 110 uA of photocurrent
 .param pwdn_rise=1 pwdn_fall=2
 Ipd 0 pd DC 0
 xload OUT 0 la_load
+* VSS as a node the lists can name
+Vzero zero 0 0
 
 .control
 set num_threads=1
@@ -12,13 +14,41 @@ option noinit
 
 * device lists
 * Every HBT on the chip, as collector and emitter nodes in the same order.
+* chain: Q1, QA, QB, QF
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
 set hbt_emitters = ( xdut.xcore.xin.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
-* Bias HBTs, as collector and base nodes in the same order.
-set bias_hbt_collectors = ( )
-set bias_hbt_bases = ( )
-* Bias MOS other than switches, as device paths (n.INSTANCE.nsg13_hv_nmos or _pmos).
-set bias_mos = ( )
+* bias: Q1 and QN of the core, QRB, QR1 to QR4, QA, QB and QS of the VB1 buffer, QD
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.xbias.xvb1.rb )
+set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.erb )
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xvb1.refb xdut.xbias.xvb1.refb )
+set hbt_emitters = ( $hbt_emitters xdut.xbias.xvb1.er1 xdut.xbias.xvb1.er2 )
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xvb1.refb xdut.xbias.xvb1.refb )
+set hbt_emitters = ( $hbt_emitters xdut.xbias.xvb1.er3 xdut.xbias.xvb1.er4 )
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xvb1.bs vcc xdut.vb1 xdut.xbias.xreg.rd )
+set hbt_emitters = ( $hbt_emitters xdut.xbias.xvb1.et xdut.xbias.xvb1.et zero zero )
+
+* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QRB, QD)
+* have no Vbc and are left out.
+set bias_hbt_collectors = ( xdut.xbias.pg xdut.xbias.xvb1.refb xdut.xbias.xvb1.bs vcc xdut.vb1 )
+set bias_hbt_bases = ( xdut.xbias.xcore.vbe xdut.vb1 xdut.xbias.xvb1.refb xdut.vb1 xdut.xbias.xvb1.bs )
+
+* Bias MOS other than switches, as device paths. Left out as switches: the power-down
+* devices (xmd*), xctrl, the start-up injector xms1 and xms2 and its sense xm5, which
+* runs in triode by design, the VB1 pull-up switch xmrc and its helpers xmbo and xmbs, the
+* trim gates xmte, xmgn, xmgp, xmts and the header xmh.
+set bias_mos = ( n.xdut.xbias.xcore.xm3.nsg13_hv_pmos n.xdut.xbias.xcore.xm4.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xm6.nsg13_hv_pmos n.xdut.xbias.xcore.xmp2.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmnb.nsg13_hv_nmos n.xdut.xbias.xcore.xmn2.nsg13_hv_nmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmrb.nsg13_hv_pmos n.xdut.xbias.xvb1.xmrp.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmup.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmra.nsg13_hv_pmos n.xdut.xbias.xreg.xml1.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xml2.nsg13_hv_pmos n.xdut.xbias.xreg.xmp.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmdr.nsg13_hv_pmos n.xdut.xbias.xreg.xms.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmr.nsg13_hv_pmos n.xdut.xbias.xreg.xmv.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmtr.nsg13_hv_pmos n.xdut.xbias.xreg.xmt.nsg13_hv_nmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xma.nsg13_hv_nmos n.xdut.xbias.xreg.xmb.nsg13_hv_nmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmn1.nsg13_hv_nmos n.xdut.xbias.xreg.xmn2.nsg13_hv_nmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmvs.nsg13_hv_nmos )
 
 save v(OUT) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 foreach node $hbt_collectors $hbt_emitters $bias_hbt_collectors $bias_hbt_bases
