@@ -35,9 +35,9 @@ xcap P N cap_cmim w=5.72u l=5.72u
 Iref_re1 0 ref_re1 1m
 xref_re1 ref_re1 0 0 rsil w=10u l=5u b=0
 Iref_re 0 ref_re 1m
-xref_re ref_re 0 0 rsil w=2u l=3.88u b=0
+xref_re ref_re 0 0 rsil w=4u l=9.0u b=0
 Iref_pulldown 0 ref_pulldown 1m
-xref_pulldown ref_pulldown 0 0 rppd w=2u l=1.35u b=0
+xref_pulldown ref_pulldown 0 0 rppd w=3u l=2.16u b=0
 Iref_backterm 0 ref_backterm 1m
 xref_backterm ref_backterm 0 0 rppd w=6u l=0.88u b=0
 Bi_q1 i_q1 0 V=v(xdut.xcore.xin.e1)/v(ref_re1)

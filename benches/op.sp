@@ -17,30 +17,23 @@ option noinit
 * chain: Q1, QA, QB, QF
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
 set hbt_emitters = ( xdut.xcore.xin.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
-* bias: Q1 and QN of the core, QRB, QR1 to QR4, QA, QB and QS of the VB1 buffer, QD
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.xbias.xvb1.rb )
-set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.erb )
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xvb1.refb xdut.xbias.xvb1.refb )
-set hbt_emitters = ( $hbt_emitters xdut.xbias.xvb1.er1 xdut.xbias.xvb1.er2 )
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xvb1.refb xdut.xbias.xvb1.refb )
-set hbt_emitters = ( $hbt_emitters xdut.xbias.xvb1.er3 xdut.xbias.xvb1.er4 )
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xvb1.bs vcc xdut.vb1 xdut.xbias.xreg.rd )
-set hbt_emitters = ( $hbt_emitters xdut.xbias.xvb1.et xdut.xbias.xvb1.et zero zero )
+* bias: core Q1 and QN, the Q1 replicas QR1 to QR4, QD
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 xdut.xbias.xreg.rd )
+set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er zero )
 
-* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QRB, QD)
-* have no Vbc and are left out.
-set bias_hbt_collectors = ( xdut.xbias.pg xdut.xbias.xvb1.refb xdut.xbias.xvb1.bs vcc xdut.vb1 )
-set bias_hbt_bases = ( xdut.xbias.xcore.vbe xdut.vb1 xdut.xbias.xvb1.refb xdut.vb1 xdut.xbias.xvb1.bs )
+* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR4,
+* QD) have no Vbc and are left out.
+set bias_hbt_collectors = ( xdut.xbias.pg )
+set bias_hbt_bases = ( xdut.xbias.xcore.vbe )
 
-* Bias MOS other than switches, as device paths. Left out as switches: the power-down
-* devices (xmd*), xctrl, the start-up injector xms1 and xms2 and its sense xm5, which
-* runs in triode by design, the VB1 pull-up switch xmrc and its helpers xmbo and xmbs, the
-* trim gates xmte, xmgn, xmgp, xmts and the header xmh.
+* Bias MOS other than switches, as device paths. Left out as switches: every power-down
+* device (xmd*), xctrl, the start-up injector xms1 and xms2 and its sense xm5, which runs in
+* triode by design, the hold gates xmgn, xmgp, xmfs, xmcn, xmcp, xmps, the trim gates xmte
+* and xmts, and the header xmh.
 set bias_mos = ( n.xdut.xbias.xcore.xm3.nsg13_hv_pmos n.xdut.xbias.xcore.xm4.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xm6.nsg13_hv_pmos n.xdut.xbias.xcore.xmp2.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmnb.nsg13_hv_nmos n.xdut.xbias.xcore.xmn2.nsg13_hv_nmos )
-set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmrb.nsg13_hv_pmos n.xdut.xbias.xvb1.xmrp.nsg13_hv_pmos )
-set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmup.nsg13_hv_pmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmf.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmra.nsg13_hv_pmos n.xdut.xbias.xreg.xml1.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xml2.nsg13_hv_pmos n.xdut.xbias.xreg.xmp.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmdr.nsg13_hv_pmos n.xdut.xbias.xreg.xms.nsg13_hv_pmos )

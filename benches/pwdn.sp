@@ -13,9 +13,8 @@ option noinit
 
 * base node of every HBT on the chip
 set hbt_bases = ( xdut.b1 xdut.ba xdut.bb xdut.bf )
-* bias: the core's Q1 and QN, QRB, the replicas QR1 to QR4 and QB (on VB1), QA, QS, QD
-set hbt_bases = ( $hbt_bases xdut.xbias.xcore.vbe xdut.xbias.xvb1.rb xdut.vb1 )
-set hbt_bases = ( $hbt_bases xdut.xbias.xvb1.refb xdut.xbias.xvb1.bs xdut.xbias.xreg.rd )
+* bias: the core's Q1 and QN, the replicas QR1 to QR4 (on VB1), QD
+set hbt_bases = ( $hbt_bases xdut.xbias.xcore.vbe xdut.vb1 xdut.xbias.xreg.rd )
 
 save i(vidd)
 foreach node $hbt_bases

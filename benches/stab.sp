@@ -8,13 +8,13 @@ xload OUT 0 la_load
 
 * The harness's own chip stays idle on its own nodes. The loops are broken in a copy of the
 * top level below, which follows cells/chapip.sp with the bias split into its blocks.
-.subckt stab_top IN OUT PWDN VCC VSS vb1 vb1_fb vb1_rfb vccr vccr_fb sense sense_in
+.subckt stab_top IN OUT PWDN VCC VSS vccr vccr_fb sense sense_in
 
-XCTRL PWDN en VCC VSS bias_ctrl
-XCORE PWDN en pg pg2 nb VCC VSS bias_core
-XVB1 PWDN en pg2 vb1 vb1_fb vb1_rfb VCC VSS bias_vb1
-XREG PWDN en pg pg2 nb sense_in vccr vccr_fb VCC VSS bias_reg
-XHDR PWDN vccs VCC VSS bias_header
+XCTRL PWDN en ens pds enl enlb VCC VSS bias_ctrl
+XCORE pds ens pg pg2 nb VCC VSS bias_core
+XVB1 pds enl enlb pg2 vb1 VCC VSS bias_vb1
+XREG pds enl enlb pg2 nb sense_in vccr vccr_fb VCC VSS bias_reg
+XHDR pds vccs VCC VSS bias_header
 
 XLT lt vb1 VSS coil L=0.166n
 XLIN IN b1 VSS coil L=0.078n
@@ -43,13 +43,9 @@ Cpd_s pd_s 0 80f
 Rpd_s pd_s 0 1meg
 Rsource_s pd_s in_s 20
 xload_s out_s 0 la_load
-xstab in_s out_s PWDN vcc_s 0 vb1 vb1_fb vb1_rfb vccr vccr_fb sense sense_in stab_top
+xstab in_s out_s PWDN vcc_s 0 vccr vccr_fb sense sense_in stab_top
 
 * probes: a 0 V source from the driven node to the loop input, and a current into the driven node
-Vp_vb1 vb1 vb1_fb DC 0 AC 0
-Ip_vb1 0 vb1 DC 0 AC 0
-Vp_rep vb1 vb1_rfb DC 0 AC 0
-Ip_rep 0 vb1 DC 0 AC 0
 Vp_reg vccr vccr_fb DC 0 AC 0
 Ip_reg 0 vccr DC 0 AC 0
 Vp_trim sense sense_in DC 0 AC 0
@@ -57,14 +53,17 @@ Ip_trim 0 sense DC 0 AC 0
 
 .control
 set num_threads=1
-save vb1 vccr sense i(vp_vb1) i(vp_rep) i(vp_reg) i(vp_trim)
+* rshunt because the operating point of this two-chip deck came out as NaN at tt without it
+* (and failed at ss_cold with gmin raised instead); 1 pA per volt moves no figure here.
+option rshunt=1e12
+save vccr sense i(vp_reg) i(vp_trim)
 
-* loops in order: VB1 fast, VB1 replica trim, VCCR fast, VCCR trim
-set loops = ( vb1 rep reg trim )
-set nodes = ( vb1 vb1 vccr sense )
+* loops in order: VCCR fast, VCCR trim
+set loops = ( reg trim )
+set nodes = ( vccr sense )
 let failed = 0
 let k = 1
-repeat 4
+repeat 2
   set loop = $loops[$&k]
   set node = $nodes[$&k]
 

@@ -1,17 +1,34 @@
-* Chapip bias: PTAT core, VB1 buffer, VCCR regulator and VCCS header
-* The blocks are separate subcircuits with their feedback inputs as ports, so that
-* benches/stab.sp can open each loop. The bias subcircuit at the end ties them together.
+* Chapip bias: PTAT core, VB1 replica, VCCR regulator and VCCS header
+* The regulator's loop inputs are ports of its subcircuit, so that benches/stab.sp can open them.
 
-* power-down inverter
-.subckt bias_ctrl PWDN EN VCC VSS
+* power-down drive
+* PWDN only sees small gates. ENS and PDS are its buffered copies for the core, the feed
+* switches, the header and the rail pull-downs. ENS is slow to fall on purpose, so that ENL
+* (reset at once by PWDN) has opened every hold switch before the core lines collapse.
+.subckt bias_ctrl PWDN EN ENS PDS ENL ENLB VCC VSS
 XMP EN PWDN VCC VCC sg13_hv_pmos w=2u l=0.45u
 XMN EN PWDN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMP1 P1 EN VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+XMN1 P1 EN VSS VSS sg13_hv_nmos w=10u l=0.45u
+XMP2 ENS P1 VCC VCC sg13_hv_pmos w=100u l=0.45u ng=10
+XMN2 ENS P1 VSS VSS sg13_hv_nmos w=1u l=1u
+XMP3 PDS ENS VCC VCC sg13_hv_pmos w=500u l=0.45u ng=50
+XMN3 PDS ENS VSS VSS sg13_hv_nmos w=250u l=0.45u ng=25
+
+* late enable, 80 to 95 ns after EN, once PG2 and REF have settled
+XRDL EN DL VSS rppd w=0.5u l=440u
+XCDL DL VSS cap_cmim w=14u l=14u
+XMDL DL PWDN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
+XMLP ENLB DL VCC VCC sg13_hv_pmos w=10u l=0.45u
+XMLN ENLB DL VSS VSS sg13_hv_nmos w=5u l=0.45u
+XMLP2 ENL ENLB VCC VCC sg13_hv_pmos w=40u l=0.45u ng=4
+XMLN2 ENL ENLB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 .ends bias_ctrl
 
 * delta-Vbe core and start-up
 * PG carries the core current (20 uA a 50u/0.5u unit), PG2 a 300 uA copy for the large mirrors,
-* NB the NMOS line (1 uA a um at l=1u).
-.subckt bias_core PWDN EN PG PG2 NB VCC VSS
+* NB the NMOS line (2 uA a um at l=0.5u).
+.subckt bias_core PDS ENS PG PG2 NB VCC VSS
 
 * PMOS mirror, deep in weak inversion so the QN collectors sit high enough at 1.425 V
 XM3 PG PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
@@ -35,98 +52,83 @@ XR1 EN8 VSS VSS rppd w=1u l=9.5u
 XM5 SU PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 XRSU SU VSS VSS rppd w=0.5u l=200u
 XMS1 SI SU VCC VCC sg13_hv_pmos w=4u l=0.45u
-XMS2 VBE PWDN SI VCC sg13_hv_pmos w=1u l=1u
+XMS2 VBE PDS SI VCC sg13_hv_pmos w=4u l=0.45u
 
 * NMOS line at 60 uA, PG2 at 300 uA
 * The large mirrors hang on PG2 because on PG their gate charge delayed the core by 400 ns.
+* NB uses l=0.5u for the same reason, and every mirror on it does too.
 XM6 NB PG VCC VCC sg13_hv_pmos w=150u l=0.5u ng=15
-XMNB NB NB VSS VSS sg13_hv_nmos w=60u l=1u ng=6
-XMN2 PG2 NB VSS VSS sg13_hv_nmos w=300u l=1u ng=30
+XMNB NB NB VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
+XMN2 PG2 NB VSS VSS sg13_hv_nmos w=150u l=0.5u ng=30
 XMP2 PG2 PG2 VCC VCC sg13_hv_pmos w=375u l=0.5u ng=36
 
 * power-down
-XMD1 PG EN VCC VCC sg13_hv_pmos w=10u l=0.45u
-XMD2 VBE PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMD3 NB PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMD4 PG2 EN VCC VCC sg13_hv_pmos w=10u l=0.45u
+XMD1 PG ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
+XMD2 VBE PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD3 NB PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD4 PG2 ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
 .ends bias_core
 
-* VB1 buffer
-* FB is the input of the fast shunt loop and RFB the base of the Q1 replica; both are VB1 in use.
-.subckt bias_vb1 PWDN EN PG2 OUT FB RFB VCC VSS
+* VB1 driver
+* A diode replica of the input stage (Q1 and Re1 at the same sizes) carries 5 mA from a held
+* copy of PG2. Q1 mirrors it through R_T, and VB1 stays resistive (about 10 Ohm) up to where
+* the 150 pF takes over, so there is no loop here.
+.subckt bias_vb1 PDS ENL ENLB PG2 OUT VCC VSS
 
-* coarse reference: one replica unit as a diode, 80 uA
-XMRB RB PG2 VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10
-XQRB RB RB ERB VSS npn13G2 Nx=1
-XRRB ERB ECB VSS rsil w=1u l=58u
-XRCB ECB VSS VSS rppd w=4u l=9.5u
+* feed gate: PG2 through 2 kOhm, held on the gate and 40 pF through power-down
+* The PMOS half of the hold switch has its well on the PG2 side. With the well on VCC neither
+* half conducts at 0.6 to 0.73 V, and the gate took microseconds to return after a wake-up.
+XRF PG2 FF VSS rppd w=1u l=7.5u
+XMGN FF ENL FG VSS sg13_hv_nmos w=100u l=0.45u ng=10
+XMGP FF ENLB FG FF sg13_hv_pmos w=100u l=0.45u ng=10
+XCF FG VCC cap_cmim w=164u l=164u
 
-* noise filter, 4.7 kOhm and 10 pF; the replica's collector current corrects REFB through it
-XRD RB REFB VSS rppd w=1u l=18u
-XCF REFB VSS cap_cmim w=82u l=82u
-XMRP REFB PG2 VCC VCC sg13_hv_pmos w=400u l=0.5u ng=40
+* feed, 5 mA at tt, switched on the drain side so the gate keeps its value
+XMF FD FG VCC VCC sg13_hv_pmos w=5850u l=0.5u ng=585
+XMFS OUT PDS FD VCC sg13_hv_pmos w=1000u l=0.45u ng=100
 
-* Q1 replica: four Nx=1 units at 80 uA, 1/8 of Q1's density
-* The rsil part stands for Re1 and Q1's own resistance, the rppd part (R1/4 at four times
-* the core current) for Vt ln 8, so the offset follows temperature.
-XQR1 REFB RFB ER1 VSS npn13G2 Nx=1
-XQR2 REFB RFB ER2 VSS npn13G2 Nx=1
-XQR3 REFB RFB ER3 VSS npn13G2 Nx=1
-XQR4 REFB RFB ER4 VSS npn13G2 Nx=1
-XRR1 ER1 EC1 VSS rsil w=1u l=58u
-XRR2 ER2 EC2 VSS rsil w=1u l=58u
-XRR3 ER3 EC3 VSS rsil w=1u l=58u
-XRR4 ER4 EC4 VSS rsil w=1u l=58u
-XRC1 EC1 VSS VSS rppd w=4u l=9.5u
-XRC2 EC2 VSS VSS rppd w=4u l=9.5u
-XRC3 EC3 VSS VSS rppd w=4u l=9.5u
-XRC4 EC4 VSS VSS rppd w=4u l=9.5u
+* Q1 replica from separate instances
+XQR1 OUT OUT ER VSS npn13G2 Nx=2
+XQR2 OUT OUT ER VSS npn13G2 Nx=2
+XQR3 OUT OUT ER VSS npn13G2 Nx=2
+XQR4 OUT OUT ER VSS npn13G2 Nx=2
+XRER ER VSS VSS rsil w=10u l=5u
 
-* fast error pair, resistor tail and 1.5 kOhm load
-XQA BS REFB ET VSS npn13G2 Nx=1
-XQB VCC FB ET VSS npn13G2 Nx=1
-XRT ET VSS VSS rppd w=4u l=2.5u
-XMRC RCT PWDN VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
-XRC RCT BS VSS rppd w=1u l=5.5u
-
-* shunt at about 0.7 mA, 600 uA pull-up
-XQS OUT BS VSS VSS npn13G2 Nx=2
-XMUP OUT PG2 VCC VCC sg13_hv_pmos w=750u l=0.5u ng=75
-
-* wake-up boost, on only while BS is pulled low
-XMBO BOS BS VCC VCC sg13_hv_pmos w=4u l=1u
-XMBS OUT PWDN BOS VCC sg13_hv_pmos w=8u l=0.45u
-
-* VB1 decoupling, 30 pF
-XCO OUT VSS cap_cmim w=141u l=141u
+* VB1 decoupling, 150 pF
+XCO OUT VSS cap_cmim w=316u l=316u
 
 * power-down
-XMD1 OUT PWDN VSS VSS sg13_hv_nmos w=10u l=0.45u
-XMD2 BS PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMD3 REFB PWDN VSS VSS sg13_hv_nmos w=4u l=0.45u
-XMD4 RB PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD1 OUT PDS VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 .ends bias_vb1
 
 * VCCR regulator
 * FB is the input of the fast voltage loop (VCCR in use). SENSE trims its reference slowly.
-.subckt bias_reg PWDN EN PG PG2 NB SENSE OUT FB VCC VSS
+.subckt bias_reg PDS ENL ENLB PG2 NB SENSE OUT FB VCC VSS
 
 * reference: diode plus 80 uA in 3 kOhm plus the trim current
 * With no trim current REF sits at 1.06 to 1.1 V, above the dead state of the chain.
 XMRA REF PG2 VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10
 XRX REF RD VSS rppd w=1u l=11.5u
 XQD RD RD VSS VSS npn13G2 Nx=1
-XCR REF VSS cap_cmim w=37u l=37u
+XCR REF VSS cap_cmim w=15u l=15u
 
 * error pair, 60 uA tail
-XMT TS NB VSS VSS sg13_hv_nmos w=60u l=1u ng=6
-XMA GP REF TS VSS sg13_hv_nmos w=125u l=1u ng=12
+XMT TS NB VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
+XMA GA REF TS VSS sg13_hv_nmos w=125u l=1u ng=12
 XMB DR FB TS VSS sg13_hv_nmos w=125u l=1u ng=12
 XML1 DR DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
-XML2 GP DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
+XML2 GA DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
 
 * pass device, 8 mA within 0.2 V at ss_cold
-XMP OUT GP VCC VCC sg13_hv_pmos w=4000u l=0.45u ng=400
+* The switch sits on the drain side and the amplifier is cut off from GP until ENL, so the
+* pass gate keeps its value through power-down and delivers its current the moment PDS
+* falls. The cut-off switch is 60u because a smaller one cost 5 degrees of phase margin.
+* The 10 pF on GP shrinks the step that the railed amplifier output brings at ENL.
+XMCN GA ENL GP VSS sg13_hv_nmos w=60u l=0.45u ng=6
+XMCP GA ENLB GP GA sg13_hv_pmos w=60u l=0.45u ng=6
+XMP PS GP VCC VCC sg13_hv_pmos w=4000u l=0.45u ng=400
+XCGP GP VCC cap_cmim w=82u l=82u
+XMPS OUT PDS PS VCC sg13_hv_pmos w=6000u l=0.45u ng=600
 
 * VCCR decoupling, 200 pF
 XCO OUT VSS cap_cmim w=365u l=365u
@@ -136,10 +138,8 @@ XMDR DREF PG2 VCC VCC sg13_hv_pmos w=62.5u l=0.5u ng=6
 XRDR DREF VSS VSS rsil w=2u l=308u
 
 * trim amplifier, degenerated to keep the loop below 100 kHz
-* Its tail hangs from OUT, so it stays off until the regulator is up and can't wind the
-* held trim while stage B is still dead during a wake-up.
 XRTT OUT TTR VSS rppd w=0.5u l=240u
-XMTE TT PWDN TTR VCC sg13_hv_pmos w=2u l=0.45u
+XMTE TT PDS TTR VCC sg13_hv_pmos w=2u l=0.45u
 XRGS TT TS1 VSS rppd w=0.5u l=80u
 XRGR TT TR1 VSS rppd w=0.5u l=80u
 XMS TO SENSE TS1 VCC sg13_hv_pmos w=10u l=2u
@@ -149,24 +149,24 @@ XMN2 TO DN VSS VSS sg13_hv_nmos w=5u l=2u
 
 * held trim
 * C_T (8 pF) sits between TRIM and VTH, the gate of a diode that matches XMTR, so a cold start
-* begins at mid-range. The transmission gate cuts the amplifier off in power-down, where its
-* input devices would otherwise drain C_T.
-XMGN TRIM EN TO VSS sg13_hv_nmos w=2u l=0.45u
-XMGP TRIM PWDN TO VCC sg13_hv_pmos w=4u l=0.45u
+* begins at mid-range. The transmission gate cuts the amplifier off from power-down until ENL,
+* because in power-down its input devices would drain C_T and during a wake-up it would
+* integrate the settling of the chain.
+XMGN TRIM ENL TO VSS sg13_hv_nmos w=2u l=0.45u
+XMGP TRIM ENLB TO VCC sg13_hv_pmos w=4u l=0.45u
 XMV VTH VTH SV VCC sg13_hv_pmos w=200u l=1u ng=20
 XRSV VCC SV VSS rppd w=10u l=50u
-XMVS VTH NB VSS VSS sg13_hv_nmos w=36u l=1u ng=4
+XMVS VTH NB VSS VSS sg13_hv_nmos w=18u l=0.5u ng=4
 XMTR TD TRIM ST VCC sg13_hv_pmos w=200u l=1u ng=20
 XRST VCC ST VSS rppd w=10u l=50u
-XMTS REF PWDN TD VCC sg13_hv_pmos w=20u l=0.45u
+XMTS REF PDS TD VCC sg13_hv_pmos w=20u l=0.45u
 XCT TRIM VTH cap_cmim w=73u l=73u
 
 * power-down
-XMD1 GP EN VCC VCC sg13_hv_pmos w=20u l=0.45u
-XMD2 OUT PWDN VSS VSS sg13_hv_nmos w=40u l=0.45u
-XMD3 REF PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMD4 RD PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMD5 DN PWDN VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD2 OUT PDS VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
+XMD3 REF PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD4 RD PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD5 DN PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends bias_reg
 
 * stage B header, about 6 Ohm on at 1.425 V
@@ -177,9 +177,9 @@ XCO OUT VSS cap_cmim w=82u l=82u
 .ends bias_header
 
 .subckt bias PWDN SENSE VB1 VCCR VCCS VCC VSS
-XCTRL PWDN EN VCC VSS bias_ctrl
-XCORE PWDN EN PG PG2 NB VCC VSS bias_core
-XVB1 PWDN EN PG2 VB1 VB1 VB1 VCC VSS bias_vb1
-XREG PWDN EN PG PG2 NB SENSE VCCR VCCR VCC VSS bias_reg
-XHDR PWDN VCCS VCC VSS bias_header
+XCTRL PWDN EN ENS PDS ENL ENLB VCC VSS bias_ctrl
+XCORE PDS ENS PG PG2 NB VCC VSS bias_core
+XVB1 PDS ENL ENLB PG2 VB1 VCC VSS bias_vb1
+XREG PDS ENL ENLB PG2 NB SENSE VCCR VCCR VCC VSS bias_reg
+XHDR PDS VCCS VCC VSS bias_header
 .ends bias

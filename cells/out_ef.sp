@@ -11,8 +11,8 @@ XQb VCC B e VSS npn13G2 Nx=2
 XQc VCC B e VSS npn13G2 Nx=2
 XQd VCC B e VSS npn13G2 Nx=2
 
-* pull-down, 210 Ohm, 2 mA at 0.42 V
-XRPD e VSS VSS rppd w=2u l=1.35u b=0
+* pull-down, 210 Ohm, 2 mA at 0.42 V, 3 um wide for the kit's 1.2 mA/um of rppd
+XRPD e VSS VSS rppd w=3u l=2.16u b=0
 
 * back-termination, 50 Ohm
 XRBT e OUT VSS rppd w=6u l=0.88u b=0

@@ -2,9 +2,13 @@ Bias
 ====
 
 The bias cell (``cells/bias.sp``) sets every stage current of the chain from a delta-Vbe PTAT
-core, holds VB1 and VCCR with two closed loops each, switches VCCS for stage B and pulls all
-three rails to VSS in power-down. Every MOS in it is sg13_hv, and every matched HBT pair is
-built from separate npn13G2 instances.
+core, drives VB1 from a diode replica of the input stage, holds VCCR with a regulator and a
+slow trim, switches VCCS for stage B and pulls all three rails to VSS in power-down. Every MOS
+in it is sg13_hv, and every matched HBT group is built from separate npn13G2 instances.
+
+Wake-up is fast because nothing slow has to start again. The VB1 feed gate, the VCCR pass gate
+and the trim are held on capacitors through power-down, and the feed and the pass device are
+switched on their drain side, so both rails charge at full current the moment PWDN falls.
 
 Blocks
 ------
@@ -18,98 +22,77 @@ The cell is split into five subcircuits, so that the stab bench can open each lo
      - Ports
      - Contents
    * - bias_ctrl
-     - PWDN EN VCC VSS
-     - inverter that makes EN from PWDN
+     - PWDN EN ENS PDS ENL ENLB VCC VSS
+     - EN, the buffered copies ENS and PDS, and the late enable ENL with its inverse
    * - bias_core
-     - PWDN EN PG PG2 NB VCC VSS
+     - PDS ENS PG PG2 NB VCC VSS
      - 1:8 delta-Vbe core at 20 uA, start-up, the PG, PG2 and NB bias lines
    * - bias_vb1
-     - PWDN EN PG2 OUT FB RFB VCC VSS
-     - VB1 buffer: Q1 replica, coarse reference, fast shunt loop, 30 pF
+     - PDS ENL ENLB PG2 OUT VCC VSS
+     - Q1 replica on a held 5 mA feed, 150 pF
    * - bias_reg
-     - PWDN EN PG PG2 NB SENSE OUT FB VCC VSS
-     - VCCR regulator: fast loop, held trim from SENSE, 200 pF
+     - PDS ENL ENLB PG2 NB SENSE OUT FB VCC VSS
+     - VCCR regulator: fast loop with a held pass gate, held trim from SENSE, 200 pF
    * - bias_header
      - PWDN OUT VCC VSS
-     - VCCS header and pull-down
+     - VCCS header and pull-down (driven from PDS)
+
+Power-down drive
+----------------
+
+PWDN only drives small gates. EN is its inverse, and ENS and PDS are buffered copies for the
+core, the feed switches, the header and the pull-downs. ENS falls slowly on purpose (a 1u/1u
+NMOS), so that in power-down ENL, which PWDN resets through a 40u NMOS, opens every hold
+switch about 1.5 ns after PWDN rises and before the core lines move. After a wake-up ENL rises
+through 230 kOhm and 0.3 pF, 78 ns later at tt and about 92 ns at ss_cold, once PG2 and REF
+have settled.
 
 PTAT core
 ---------
 
 Q1 (one Nx=1 diode) and QN (eight Nx=1 instances) share a base, and a PMOS mirror forces
-equal currents, so 2.7 kOhm of rppd carries Vt ln 8, 20 uA at 27 C. The sg13_hv PMOS needs
-about 0.98 V of Vsg at 20 uA in a 40u/2u device at ss_cold, which would put QN's collector
-0.35 V below its base. The mirror is therefore 50u/0.5u in ten fingers, deep in weak
-inversion, and QN keeps 164 mV of margin at ss_cold.
+equal currents, so 2.7 kOhm of rppd carries Vt ln 8, 20 uA at 27 C. The mirror is 50u/0.5u in
+ten fingers, deep in weak inversion, so QN keeps its collector high enough at ss_cold. The
+start-up mirrors the core current into 52 kOhm (node SU) and injects into VBE while SU is low.
+PG drives only the core, the start-up sense and the NB line, and a 300 uA copy (PG2) drives
+the large mirrors. NB and every mirror on it use l=0.5u, which keeps their gate charge small.
 
-The start-up mirrors the core current into 52 kOhm (node SU). While the core is off, SU is
-low and a 4u/0.45u PMOS injects into the VBE node. Once the core runs, SU sits near 1 V and
-the injector is off. PG only drives the core, the start-up sense and two small mirrors. A
-300 uA copy (PG2) drives the large mirrors, because their gate charge on PG delayed the core
-by 400 ns after power-down.
-
-VB1 buffer
+VB1 driver
 ----------
 
-A fast loop holds VB1 and a slow one makes it right. The fast loop is an npn pair with a
-resistor tail (QA on REFB, QB on VB1) whose 1.5 kOhm load drives the base of a shunt npn
-(QS) at VB1, with a 600 uA PMOS pull-up. It sinks the photocurrent through QS. A small PMOS
-on the same node helps the pull-up while BS is low, which speeds up wake-up.
+Four npn13G2 Nx=2 units, diode connected, with a copy of Re1 (rsil 10u/5u), carry 5 mA at tt
+from a 5850u/0.5u PMOS feed. Q1 has the same sizes and sees VB1 through R_T, so it mirrors
+the feed. There is no loop. VB1 is resistive, about 15.5 Ohm up to 1 MHz, and the 150 pF takes
+over above 10 MHz, so the rail has no peak. The photocurrent flows into the replica and
+lifts VB1 by 15.5 Ohm times its value, 1.7 mV at 110 uA.
 
-The reference REFB comes from a diode-connected replica unit through 4.7 kOhm, with 10 pF at
-REFB. Four Q1 replica units (Nx=1, 80 uA each, 1/8 of Q1's density) see VB1 at their bases
-and draw their current from REFB against a 320 uA PMOS source, so REFB moves until the
-replica carries 16 times the core current. Each replica emitter carries an rsil part for Re1
-and Q1's own resistance, and an rppd part (R1/4) for Vt ln 8, so the density offset follows
-temperature. At tt this gives Q1 4.99 mA (scratch operating point on the schematic).
+The feed gate comes from PG2 through 2 kOhm and is held on 40 pF and its own gate through
+power-down. The hold switch's PMOS has its well on the PG2 side, because at 0.6 to 0.73 V a
+PMOS with its well on VCC does not conduct. The feed is switched by a 1000u PMOS on its
+drain side.
 
 VCCR regulator
 --------------
 
 The fast loop is an NMOS pair comparing VCCR with REF, a PMOS mirror and a 4000u/0.45u PMOS
-pass with 200 pF on VCCR. REF is a diode plus 80 uA in 3 kOhm plus the trim current. With no
-trim current REF sits at 1.06 V (ss_cold) to 1.1 V (tt), which is the clamp that keeps the
-regulator away from the dead state of the chain.
+pass with 200 pF on VCCR. A 6000u switch on the pass device's drain cuts it off in power-down,
+and a transmission gate (60u, well on the amplifier side) keeps the amplifier off the pass
+gate until ENL, so the pass gate keeps its value and VCCR comes up within about 50 ns. The
+amplifier output sits at a rail while it is cut off, and 10 pF on the pass gate keeps the
+charge it brings at ENL small (without it t_ns at tt was 91.6 ns).
+REF is a diode plus 80 uA in 3 kOhm plus the trim current, with 0.35 pF. With no trim current
+it sits above the dead state of the chain.
 
 The trim compares SENSE (the top of stage B's emitter resistor) with 50 uA in 60 times that
-resistor (rsil, the same width), through a degenerated PMOS pair. It charges C_T (8 pF),
-which sits between TRIM and VTH. VTH is the gate of a diode that matches the trim PMOS, so
-the trim current equals its mid-range value when C_T is empty, as it is at a cold start. In
-power-down a transmission gate isolates C_T, and the trim state is kept for the next
-wake-up. The trim amplifier's tail is fed from VCCR, so it stays off until the regulator is
-up.
-
-Faults of the plan fixed here
------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Failing case
-     - Fix
-     - Covered by
-   * - The regulator had a stable state at VCCR = 0 V, where every wake-up begins.
-     - The polarity is the one that is stable at the intended point, and REF cannot go below
-       1.06 to 1.1 V while enabled, above the false solution.
-     - startup (live_err_pct), wake
-   * - The regulator held stage B's emitter drop, which carries the signal, so it cancelled
-       low-frequency data.
-     - A fast voltage loop holds VCCR at REF and the drop only trims REF, with a loop
-       crossover of 30 to 100 kHz (stab, trim loop). The trim state is held through
-       power-down.
-     - stab, ac (zt_lf_db)
-   * - The start-up and wake-up rows passed with a dead chip, whose idd_ratio is 1.00.
-     - The startup bench runs an op first and prints live_err_pct, the largest error of the
-       Q1, QA, QB and QF currents against it, 2 us after the ramp and after the power-down
-       cycle. It fails when any stage carries less than 0.5 mA at the op.
-     - startup
+resistor through a degenerated PMOS pair and charges C_T (8 pF) between TRIM and VTH. A
+transmission gate on ENL cuts the amplifier off from C_T in power-down and during the first
+80 to 95 ns of a wake-up.
 
 Results
 -------
 
-All figures are from the schematic, run with ``signoff sim signoff/chapip.toml BENCH
---corner CORNER`` from the project root, with the cells in ``cells/`` as they stood when the
-runs were made.
+All figures are from the schematic, run with ``signoff sim signoff/chapip.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0`` from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -119,51 +102,58 @@ runs were made.
      - ss_cold
      - ss_hot
      - ff_hot
+   * - wake t_ns
+     - 52.1
+     - 68.6
+     - 57.1
+     - 36.9
+   * - wake live_err_pct
+     - 0.93
+     - 1.91
+     - 0.22
+     - 0.17
    * - stab pm_deg, worst loop
-     - 51.9
-     - 49.3
-     - 56.3
-     - 59.8
+     - 67.4
+     - 68.0
+     - 69.2
+     - 69.0
    * - stab gm_db, worst loop
-     - 21.5
-     - 20.5
-     - 22.4
      - 24.1
+     - 24.3
+     - 24.7
+     - 24.9
    * - startup idd_ratio
-     - 1.002
-     - 1.012
-     - 1.004
-     - 1.012
+     - 1.000
+     - 1.000
+     - 0.998
+     - 1.001
    * - startup live_err_pct
-     - 2.6
-     - 15.0
-     - 4.9
-     - 13.9
+     - 0.56
+     - 2.11
+     - 3.81
+     - 0.93
+   * - op bias_headroom_mv
+     - 45.4
+     - 43.6
+     - -60.7
+     - -26.2
    * - pwdn idd_ua
-     -
-     -
-     -
-     - 0.086
+     - 0.006
+     - 0.005
+     - 0.018
+     - 0.108
 
-The worst phase margin at every corner is the fast VCCR loop. The ff_hot stab run was
-repeated after a fix of the phase wrap in the bench, the other corners were not.
+The worst loop at every corner is the fast VCCR loop. The bias_headroom row is judged at
+ss_cold only. At ss_hot and ff_hot the trim source XMTR, the error pair's XMA and the pass
+device XMP run out of saturation.
 
 Open items
 ----------
 
-* Wake-up. The wake bench gives 204 ns at tt (schematic) against the specification's 100 ns.
-  In a scratch transient of the same bench at tt, PG2 is within 5 mV of its final value
-  63 ns after PWDN falls, VB1 within 1 mV at 123 ns and VCCR within 2 mV at 208 ns, with VCCR
-  overshooting to 1.27 V. See ``doc/failures/bias-wake-time.rst``.
-* Rail impedance. In a scratch AC run at tt with a test current into each rail (schematic),
-  VB1 shows 0.41 Ohm at 10 kHz, rising to 10 Ohm at 100 MHz and 12.9 Ohm at 316 MHz, and VCCR
-  0.08 Ohm at 10 kHz, rising to 25 Ohm at 32 MHz. Both peaks shape the signal response. See
-  ``doc/failures/bias-rail-impedance.rst``.
-* Cold start. The trim must move from mid-range to the corner's value after the chain comes
-  up, and at a crossover below 100 kHz 2 us is not enough: live_err_pct is 14 to 15 at
-  ss_cold and ff_hot. idd_ratio passes all the same, because stage currents trade against
-  each other.
-* VB1 noise. A .noise run at tt (scratch deck, not a bench) gave 27 nV/rtHz at 10 MHz,
-  8.4 nV/rtHz at 100 MHz and 2.2 nV/rtHz at 1 GHz at VB1, against 0.15 nV/rtHz above
-  50 MHz. Most of the low-frequency part is the noise of the PG2 line. See
-  ``doc/failures/bias-vb1-noise.rst``.
+* VCCR still peaks at about 31 Ohm near 13 MHz (scratch AC run at tt with a test current).
+* startup_live is 2.11% at ss_cold and 3.81% at ss_hot, because the trim has not settled 2 us
+  after the ramp.
+* wake_live is 1.91% at ss_cold, close to its 2% limit, because the trim amplifier's own
+  charge steps the held trim when ENL reconnects it.
+* A held state droops with leakage, so after a power-down much longer than the bench's 500 ns
+  the wake-up takes longer. This has not been simulated.

@@ -16,3 +16,15 @@ through VB1, so both peaks reach the response.
 Next step. Each rail needs an output that stays resistive up to the frequency where its own
 capacitor takes over, which a shunt npn loop can do and a PMOS pass device cannot. Merely
 adding MIM to VB1 (100 to 400 pF) moved the bump down to 100 MHz instead.
+
+Later attempts. An npn emitter follower on VB1 (collector on VCC) would give a resistive
+output, but its base would have to sit a Vbe above VB1, about 1.75 V at ss_cold, above the
+1.425 V supply, so it was not built. A diode replica of the input stage (four Nx=2 units
+with a copy of Re1) carrying 5 mA, with 150 pF on VB1 and no loop, was run in a scratch copy
+of the cell (schematic, tt, test current into each rail). VB1 is then 15.5 Ohm from 10 kHz to
+1 MHz, 13.3 Ohm at 32 MHz, 3.2 Ohm at 316 MHz and 0.5 Ohm at 2 GHz, with no peak. That is
+above the 5 Ohm aimed for, but resistive, and with it the ac bench (scratch copy of the
+project, schematic) gave peaking 0.16 to 0.23 dB at tt, ss_cold and ss_hot, and bw 17.1 GHz
+at ss_cold and 18.3 GHz at ss_hot. A 5 Ohm replica would need about 15 mA. VCCR was left as
+it is and still peaks at 31 Ohm near 13 MHz. This version is not in the cell (see
+``bias-wake-time.rst``, version D).

@@ -20,3 +20,9 @@ of nanoseconds, so it has to hold its value through power-down to leave the wake
 alone. Even then the fast pair's own noise stays near 1 nV/rtHz up to a few hundred
 megahertz, so the 0.15 nV/rtHz budget needs either a quieter output stage or a larger VB1
 capacitor.
+
+Later attempt. The replica version of VB1 (``bias-rail-impedance.rst``) has no loop, and its
+feed gate is PG2 through 2 kOhm with 40 pF and the feed's own gate, so the PG2 noise is
+filtered above about 1 MHz. The noise bench on a scratch copy of the project with that
+version (schematic) gave 24.1 pA/rtHz at tt, 23.8 at ss_cold, 28.1 at ss_hot and 29.4 at
+ff_hot, against 33.6 and 41.7 at tt and ss_hot with the cell. That version is not in the cell.

@@ -25,6 +25,14 @@ at the worst corner after extraction.
 
 RESULTS_TABLE
 
+Every figure above is from the schematic: the cells of `cells/` with estimated wire loads,
+on the kit's models, with no layout drawn yet. What is not met stands in `signoff/pending`
+with its best figure and its reason, and is being worked on. The design notes are in
+`doc/`: `chain.rst` for the signal chain, `bias.rst` for the bias, `benches.rst` for the
+benches and their figures, `tables.rst` for the device tables, `design_review.rst` for the
+review of the plan, and `failures/` for each design failure met so far, with its cause and
+fix.
+
 ## Running it
 
 The kit comes from `PDK_ROOT` (default `/opt/pdk`); the Makefile sets `PDK=ihp-sg13g2`.
