@@ -92,7 +92,9 @@ Results
 -------
 
 All figures are from the schematic, run with ``signoff sim signoff/chapip.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0`` from the project root.
+tt,ss_cold,ss_hot,ff_hot --samples 0`` from the project root. These runs were made before stage A and
+B's emitter resistors and the follower's pull-down were widened for the kit's current
+density; the README gives the figures of the whole ``signoff run`` after that change.
 
 .. list-table::
    :header-rows: 1

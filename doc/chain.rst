@@ -54,9 +54,10 @@ DC levels
 Stage 1 and stage A drop about 250 mV each across their loads and stages A and B have
 about equal base levels, so X2 is right whenever X1 is. VB1 sets Q1's current through a
 replica, and the VCCR regulator trims VCCR until QB's emitter drop equals its PTAT
-reference. At tt the levels are VB1 0.876 V, X1 and X2 about 0.88 V, VCCR 1.149 V, VCCS
-1.478 V, X3 1.225 V and OUT 0.19 V (the follower's emitter sits at about 0.38 V, and the
-back-termination and the 50 Ohm load halve it).
+reference. At tt the operating point of the ac bench (``signoff run``, schematic) has VB1 at
+0.876 V, X1 and X2 at 0.889 and 0.887 V, VCCR at 1.149 V, VCCS at 1.476 V, X3 at 1.223 V
+and OUT at 0.185 V, with Q1 at 4.98 mA, QA at 3.11 mA, QB at 3.35 mA and QF at 5.43 mA. The
+follower's emitter sits at 0.368 V, and the back-termination and the 50 Ohm load halve it.
 
 Coils
 -----

@@ -23,9 +23,12 @@ every corner of the row.
        117 to 205 Ohm at 10 MHz, a 7 to 12 dB low-frequency shelf, and the PRBS average
        photocurrent moves VB1 by 8 mV with a 3 ns time constant.
      - blocks zt, peaking, eye
-     - VB1 is a closed-loop buffer of a Q1 replica with its noise filter at the input,
-       decoupled by MIM.
-     - ac (zt_lf_db, peaking_db), eye, stab (VB1 loop)
+     - VB1 is a diode replica of Q1 (four Nx 2 units and a copy of Re1) on a 5 mA feed
+       with 150 pF, resistive at about 15.5 Ohm with no peak, so the photocurrent moves it
+       by 1.7 mV at 110 uA. The plan's closed-loop buffer below 5 Ohm was built first, and
+       its output rose to 12.9 Ohm at 316 MHz and put a 1.2 dB bump into the response
+       (doc/failures/bias-rail-impedance.rst). The 5 Ohm of the plan is not met.
+     - ac (zt_lf_db, peaking_db), eye
    * - DR-2
      - Equal load drops of stage 1 and stage A contradicted the gain plan, putting X2 74 to
        137 mV low and QB at 0.4 to 1.4 mA.
@@ -36,8 +39,8 @@ every corner of the row.
    * - DR-3
      - VCCR at ss_cold needed more than the 0.175 V of dropout left after the supply feed.
      - costs bias_headroom, blocks ss_cold
-     - VCCR is about 1.15 V at tt with the degeneration above, and the pass device keeps
-       0.2 V of dropout.
+     - VCCR is about 1.15 V at tt with the degeneration above. The op bench's headroom
+       figure at ss_cold includes the pass device.
      - op (bias_headroom_mv at ss_cold)
    * - DR-4
      - The follower's Vce reached 1.33 V at ff_hot unlit and 1.44 V lit at 110 uA.
@@ -87,16 +90,17 @@ every corner of the row.
    * - DR-11
      - A 20 pF VB1 capacitor charged by a 0.3 mA replica took 59 ns to settle.
      - costs wake-up margin
-     - The VB1 buffer charges its decoupling with milliamps.
+     - The VB1 feed and the VCCR pass gate are held on capacitors through power-down and
+       switched on their drain side, so both rails charge at full current when PWDN falls.
      - wake
    * - DR-12
      - At the intended point a rise of VCCR lowers X2 (1 - 2.7 = -1.7 mV per mV), so the
        regulator must lower VCCR when QB's drop is small. Power-down leaves VCCR at 0 V and
        QB off, so the loop holds VCCR at 0 V and the receiver never wakes.
      - blocks wake-up
-     - The regulator has the polarity that is stable at the intended point, and its
-       reference cannot fall below 1.06 to 1.1 V while enabled, which lies between the false
-       and the intended solution at every corner.
+     - The regulator has the polarity that is stable at the intended point. Its reference
+       with no trim current sits above the dead state of the chain, and the pass gate is held
+       through power-down, so a wake-up starts near the intended point.
      - wake (t_ns, live_err_pct), startup (live_err_pct)
    * - DR-13
      - A regulator that holds QB's emitter drop, which carries the signal, cancels the data

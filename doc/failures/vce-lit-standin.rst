@@ -12,5 +12,6 @@ fell and QF's emitter with it.
 Fix. The VCCR regulator holds QB's emitter drop, so QB returns to its current when lit.
 With the transistor bias in place, the op bench at tt and 1.575 V (``signoff sim
 signoff/chapip.toml op --corner tt``, schematic) gives QB 3.38 mA unlit and 3.40 mA lit, and
-the largest Vce is 1.237 V. Over the four corners of ``signoff run`` the worst was 1.273 V,
-at ss_cold with vdd 1.575 V.
+the largest Vce is 1.237 V. Over the four corners of ``signoff run`` the worst HBT of the chain
+was at 1.273 V, at ss_cold with vdd 1.575 V. These figures are from the first bias; with the
+present one the whole run gives 1.277 V at ss_cold over every HBT of the chip.
