@@ -134,7 +134,10 @@ XMPS OUT PDS PS VCC sg13_hv_pmos w=6000u l=0.45u ng=600
 XCO OUT VSS cap_cmim w=365u l=365u
 
 * reference drop for stage B: 50 uA in 60 times its Re
-XMDR DREF PG2 VCC VCC sg13_hv_pmos w=62.5u l=0.5u ng=6
+* The diode in series leaves XMDR less headroom, so DREF rises later in a supply ramp and the
+* trim winds up less while the chain is still coming up. 65u makes up for the lower drain voltage.
+XMDR DH PG2 VCC VCC sg13_hv_pmos w=65u l=0.5u ng=6
+XQDH DH DH DREF VSS npn13G2 Nx=1
 XRDR DREF VSS VSS rsil w=2u l=308u
 
 * trim amplifier, degenerated to keep the loop below 100 kHz
@@ -167,6 +170,7 @@ XMD2 OUT PDS VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 XMD3 REF PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD4 RD PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD5 DN PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends bias_reg
 
 * stage B header, about 6 Ohm on at 1.425 V

@@ -84,17 +84,21 @@ REF is a diode plus 80 uA in 3 kOhm plus the trim current, with 0.35 pF. With no
 it sits above the dead state of the chain.
 
 The trim compares SENSE (the top of stage B's emitter resistor) with 50 uA in 60 times that
-resistor through a degenerated PMOS pair and charges C_T (8 pF) between TRIM and VTH. A
+resistor (DREF) through a degenerated PMOS pair and charges C_T (8 pF) between TRIM and VTH. A
 transmission gate on ENL cuts the amplifier off from C_T in power-down and during the first
 80 to 95 ns of a wake-up.
+
+The 50 uA of DREF flows from XMDR through a diode (XQDH). The diode takes headroom from XMDR,
+so DREF comes up a little later in a supply ramp, closer to the chain, and the trim winds up
+less before the chain is biased. XMDR is 65u rather than 62.5u, which gives the same current
+at the lower drain voltage (QB within 1% of the previous value at every corner).
 
 Results
 -------
 
-All figures are from the schematic, run with ``signoff sim signoff/chapip.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0`` from the project root. These runs were made before stage A and
-B's emitter resistors and the follower's pull-down were widened for the kit's current
-density; the README gives the figures of the whole ``signoff run`` after that change.
+All figures are from the schematic, each run with ``signoff sim signoff/chapip.toml BENCH
+--corner C --samples 0`` from the project root, one bench and one corner a run, with the cell as
+it is now (the DREF diode included).
 
 .. list-table::
    :header-rows: 1
@@ -106,18 +110,18 @@ density; the README gives the figures of the whole ``signoff run`` after that ch
      - ff_hot
    * - wake t_ns
      - 52.1
-     - 68.6
-     - 57.1
-     - 36.9
+     - 68.5
+     - 56.9
+     - 37.2
    * - wake live_err_pct
      - 0.93
-     - 1.91
+     - 1.90
      - 0.22
      - 0.17
    * - stab pm_deg, worst loop
      - 67.4
-     - 68.0
-     - 69.2
+     - 67.9
+     - 69.3
      - 69.0
    * - stab gm_db, worst loop
      - 24.1
@@ -125,25 +129,30 @@ density; the README gives the figures of the whole ``signoff run`` after that ch
      - 24.7
      - 24.9
    * - startup idd_ratio
-     - 1.000
-     - 1.000
-     - 0.998
      - 1.001
+     - 1.001
+     - 0.998
+     - 1.002
    * - startup live_err_pct
-     - 0.56
-     - 2.11
-     - 3.81
-     - 0.93
+     - 0.78
+     - 1.79
+     - 2.83
+     - 1.91
+   * - ac lf_corner_khz
+     - 54.2
+     - 30.5
+     - 24.1
+     - 83.2
    * - op bias_headroom_mv
-     - 45.4
-     - 43.6
-     - -60.7
-     - -26.2
+     - 46.1
+     - 41.8
+     - -65.5
+     - -31.8
    * - pwdn idd_ua
-     - 0.006
-     - 0.005
-     - 0.018
-     - 0.108
+     - 0.008
+     - 0.007
+     - 0.020
+     - 0.109
 
 The worst loop at every corner is the fast VCCR loop. The bias_headroom row is judged at
 ss_cold only. At ss_hot and ff_hot the trim source XMTR, the error pair's XMA and the pass
@@ -153,9 +162,13 @@ Open items
 ----------
 
 * VCCR still peaks at about 31 Ohm near 13 MHz (scratch AC run at tt with a test current).
-* startup_live is 2.11% at ss_cold and 3.81% at ss_hot, because the trim has not settled 2 us
-  after the ramp.
-* wake_live is 1.91% at ss_cold, close to its 2% limit, because the trim amplifier's own
+* startup_live is 2.83% at ss_hot, against 2%. The trim winds up while the chain is still
+  coming up in the ramp and has not come back 2 us after it
+  (``doc/failures/bias-startup-settling.rst``).
+  ff_hot is at 1.91%, close to the limit, because there the trim ends the ramp below its setting
+  and the diode has moved it further below (TRIM 1.8 mV above VTH at the end of the ramp,
+  6.5 mV before the change, against about 10.7 mV settled, scratch runs).
+* wake_live is 1.90% at ss_cold, close to its 2% limit, because the trim amplifier's own
   charge steps the held trim when ENL reconnects it.
 * A held state droops with leakage, so after a power-down much longer than the bench's 500 ns
   the wake-up takes longer. This has not been simulated.
