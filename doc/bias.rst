@@ -98,7 +98,9 @@ Results
 
 All figures are from the schematic, each run with ``signoff sim signoff/chapip.toml BENCH
 --corner C --samples 0`` from the project root, one bench and one corner a run, with the cell as
-it is now (the DREF diode included).
+it is now (the DREF diode included). XMD6, the power-down pull-down of the diode's node DH,
+was added after these runs, when the pwdn bench first listed that base; its figures with it
+are in ``doc/failures/bias-dh-pulldown.rst``, and the README gives the whole ``signoff run``.
 
 .. list-table::
    :header-rows: 1

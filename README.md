@@ -30,28 +30,28 @@ fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst, and where | Status |
 |---|---|---|---|---|
-| Midband transimpedance | at least 50 dBOhm | 54.45 | 50.24, ss_hot | met on the schematic |
+| Midband transimpedance | at least 50 dBOhm | 54.45 | 50.23, ss_hot | met on the schematic |
 | -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 27.3 | 17.28, ss_cold | met on the schematic |
 | Gain peaking | at most 2 dB | 0.16 | 1.51, ff_hot | met on the schematic |
 | Input noise density | at most 40 pA/rtHz | 24.1 | 29.4, ff_hot | met on the schematic |
 | Supply power (tt only) | at most 60 mW | 33.7 | | met on the schematic |
 | Power-down current (ff_hot only) | at most 10 uA | | 0.108, ff_hot | met on the schematic |
 | Wake-up | at most 100 ns | 52.1 | 68.5, ss_cold | met on the schematic |
-| Largest HBT Vce at 1.575 V | at most 1.3 V | 1.232 | 1.277, ss_cold | met on the schematic |
+| Largest HBT Vce at 1.575 V | at most 1.3 V | 1.231 | 1.277, ss_cold | met on the schematic |
 | Highest HBT base in power-down | at most 50 mV | 0.0002 | 0.016, ss_hot | met on the schematic |
-| Bias headroom (ss_cold only) | at least 0 mV | | 41.9, ss_cold | met on the schematic |
+| Bias headroom (ss_cold only) | at least 0 mV | | 41.8, ss_cold | met on the schematic |
 | Eye height, PRBS7 at 25 Gb/s, 100 uApp, tt | at least 25 mV | 52.4 | | met on the schematic |
 | Eye height, every corner | at least 20 mV | 52.4 | 29.2, ss_hot | met on the schematic |
 | Loop phase margin, every loop | at least 45 deg | 67.4 | 67.4, tt | met on the schematic |
 | Loop gain margin, every loop | at least 10 dB | 24.1 | 24.1, tt | met on the schematic |
-| Start-up current ratio | 0.98 to 1.02 | 1.000 | 0.997, ss_hot | met on the schematic |
-| Transimpedance over mismatch | at least 50 dBOhm | 54.49 to 55.69 | | met on the schematic |
-| Bandwidth over mismatch | at least 17 GHz | 24.1 to 27.8 | | met on the schematic |
-| Peaking over mismatch | at most 2 dB | 0.16 to 0.17 | | met on the schematic |
+| Start-up current ratio | 0.98 to 1.02 | 1.001 | 0.998, ss_hot | met on the schematic |
+| Transimpedance over mismatch | at least 50 dBOhm | 54.50 to 56.37 | | met on the schematic |
+| Bandwidth over mismatch | at least 17 GHz | 23.1 to 28.1 | | met on the schematic |
+| Peaking over mismatch | at most 2 dB | 0.157 to 0.165 | | met on the schematic |
 | Model bandwidth error | at most 10% | | | not built yet (pending) |
 | S22 up to 15 GHz (stretch) | at most -10 dB | -19.4 | -16.1, ss_hot | met on the schematic |
 | Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 10.0 | 12.7, ff_hot | missed on the schematic |
-| Stage currents back after start-up (own row) | at most 2% | 0.55 | 4.26, ss_hot | missed on the schematic (pending) |
+| Stage currents back after start-up (own row) | at most 2% | 0.78 | 2.83, ss_hot | missed on the schematic (pending) |
 | Stage currents back after wake-up (own row) | at most 2% | 0.93 | 1.90, ss_cold | met on the schematic |
 
 The two rows with the least margin are the transimpedance at ss_hot and the bandwidth at
