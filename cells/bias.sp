@@ -71,7 +71,7 @@ XMD4 PG2 ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
 
 * VB1 driver
 * A diode replica of the input stage (Q1 and Re1 at the same sizes) carries 5 mA from a held
-* copy of PG2. Q1 mirrors it through R_T, and VB1 stays resistive (about 10 Ohm) up to where
+* copy of PG2. Q1 mirrors it through R_T, and VB1 stays resistive (about 15 Ohm) up to where
 * the 150 pF takes over, so there is no loop here.
 .subckt bias_vb1 PDS ENL ENLB PG2 OUT VCC VSS
 

@@ -78,7 +78,7 @@ Post-processing
 ---------------
 
 ``benches/figures.py`` computes the figures that ngspice's own meas cannot: gd_ripple_ps
-(ac), in_avg_pa (noise), t_ns and live_err_pct (wake), height_mv and width_ps (eye). It
+and lf_corner_khz (ac, the low corner that the VCCR trim loop sets), in_avg_pa (noise), t_ns and live_err_pct (wake), height_mv and width_ps (eye). It
 runs as the post script of its bench, reads the files that the deck wrote with wrdata in
 ``$SIGNOFF_DIR``, and exits non-zero without printing a figure when a file is missing, has
 other columns than expected, or holds a value that is not a finite number. In the decks,
@@ -105,7 +105,8 @@ Each bench was run once with ``signoff sim signoff/chapip.toml BENCH --corner tt
 schematic of the first-cut cells, and each post script was then run by hand on its run
 folder (``SIGNOFF_DIR=build/signoff/chapip.sim.BENCH/spec/BENCH/tt python3
 benches/figures.py BENCH``). The bias cell in that run was a stand-in made of ideal voltage
-sources, which does not power down, so power, pwdn and wake do not describe the chip yet.
+sources, which does not power down, so power, pwdn and wake did not describe the chip. The
+figures of the present design, from a whole ``signoff run``, are in the README.
 All 16 HBT instances carried current in the op run (1.2 mA each in Q1, 0.74 to 1.4 mA in
 the others), 4 to 10 K above ambient by self-heating.
 
