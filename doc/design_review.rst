@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by readers who had no part in
-it and worked concrete cases by hand. The first review (DR-1 to DR-11) came before any
-design work and its fixes are in the plan. The second (DR-12 to DR-14) was read against the
-plan and the specification without simulation. The table keeps each failing case, how bad
+The plan went through two reviews, each working concrete cases from the requirements and
+the plan alone. The first (DR-1 to DR-11) came before any design work, and its fixes are in
+the plan. The second (DR-12 to DR-14) worked its cases by hand, without simulation, during
+the first cut. The table keeps each failing case, how bad
 it was, what we did, and the bench or run of this project that shows it today. "Bench"
 means the ngspice deck under ``benches/`` that ``signoff run signoff/chapip.toml`` runs at
 every corner of the row.
