@@ -110,7 +110,8 @@ every corner of the row.
      - A fast loop holds VCCR at a reference, and QB's drop only trims that reference, with
        a loop crossover below 100 kHz. The trim state is held through power-down, so
        wake-up does not wait for it. The model must carry this corner (not built yet).
-     - stab (trim loop), ac (sweep from 10 kHz, lf_corner_khz)
+     - stab (trim loop), ac (sweep from 10 kHz; the project row trim_corner holds
+       lf_corner_khz to 100 kHz)
    * - DR-14
      - A bias that never starts passes startup (a dead chip has a current ratio of 1.00)
        and wake (its final values are dead too).
