@@ -51,7 +51,7 @@ fixed-seed samples at tt.
 | Model bandwidth error | at most 10% | | | not built yet (pending) |
 | S22 up to 15 GHz (stretch) | at most -10 dB | -19.4 | -16.1, ss_hot | met on the schematic |
 | Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 10.0 | 12.7, ff_hot | missed on the schematic |
-| Low corner of the VCCR trim loop (own row) | at most 100 kHz | 54.2 | 83.4, ff_hot | met on the schematic |
+| Low corner of the VCCR trim loop (own row) | at most 100 kHz | 54.2 | 83.2, ff_hot | met on the schematic |
 | Stage currents back after start-up (own row) | at most 2% | 0.78 | 2.83, ss_hot | missed on the schematic (pending) |
 | Stage currents back after wake-up (own row) | at most 2% | 0.93 | 1.90, ss_cold | met on the schematic |
 
