@@ -257,7 +257,7 @@ def figures_ac(folder):
                       ["frequency", "real(v(out))", "imag(v(out))"], min_rows=100)
     freq = data["frequency"]
     response = data["real(v(out))"] + 1j * data["imag(v(out))"]
-    # the low corner that the VCCR trim loop sets, for the datasheet
+    # the low corner that the VCCR trim loop sets
     corner = low_corner(freq, response, midband_db(freq, response))
     return {"gd_ripple_ps": delay_ripple(freq, response) * 1e12, "lf_corner_khz": corner / 1e3}
 
