@@ -18,10 +18,10 @@ option noinit
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
 set hbt_emitters = ( xdut.xcore.xin.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
 * bias: core Q1 and QN, the Q1 replicas QR1 to QR4, QD, QDH
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 xdut.xbias.xreg.rd )
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.dh )
-set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er zero )
-set hbt_emitters = ( $hbt_emitters xdut.xbias.xreg.dref )
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 )
+set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er )
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.rd xdut.xbias.xreg.dh )
+set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xreg.dref )
 
 * Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR4,
 * QD, QDH) have no Vbc and are left out.
