@@ -105,7 +105,11 @@ def bandwidth(freq, response, reference_db, start=2e9):
 
 
 def low_corner(freq, response, reference_db, start=0.5e9):
-    """Highest frequency below start where the response falls 3 dB below reference_db."""
+    """Highest frequency below start where the response falls 3 dB below reference_db.
+
+    A response that stays above that level down to the first point of the sweep has its
+    corner below the sweep, and the first frequency is returned as its upper bound.
+    """
     level = reference_db - 3
     gain = magnitude_db(response)
     for index in range(len(freq) - 1, 0, -1):
@@ -114,7 +118,17 @@ def low_corner(freq, response, reference_db, start=0.5e9):
         if gain[index] >= level > gain[index - 1]:
             fraction = (gain[index] - level) / (gain[index] - gain[index - 1])
             return freq[index] - fraction * (freq[index] - freq[index - 1])
-    raise FigureError("the response never falls 3 dB below the midband at low frequency")
+    return freq[0]
+
+
+def flatness(freq, response, reference_db, low=1e6, high=0.5e9):
+    """Largest deviation of the response from reference_db over low..high, in dB."""
+    if low < freq[0] or high > freq[-1] or low >= high:
+        raise FigureError(f"band {low:g} to {high:g} Hz is outside the sweep")
+    inside = (freq >= low) & (freq <= high)
+    edges = np.interp([low, high], freq, magnitude_db(response))
+    deviation = np.concatenate((magnitude_db(response)[inside], edges)) - reference_db
+    return np.abs(deviation).max()
 
 
 def group_delay(freq, response):
@@ -155,23 +169,29 @@ def input_noise_density(freq, output_psd, midband_ohm, bandwidth_hz, low=10e6):
 
 # time response
 
-def settling_time(time, signals, bands, event):
+def settling_time(time, signals, bands, event, finals=None):
     """Time from event to the last exit of any signal from its band around its final value.
 
-    bands holds one half-width a signal, in the signal's unit.
+    bands holds one half-width a signal, in the signal's unit. finals holds the value each
+    signal must settle to; by default its last sample. A signal still outside its band at
+    the end of the run gives the whole time from event to the end.
     """
     after = time >= event
     if np.count_nonzero(after) < 2:
         raise FigureError("no data after the event")
+    if finals is None:
+        finals = [signal[-1] for signal in signals]
     latest = event
-    for signal, band in zip(signals, bands):
-        outside = np.abs(signal - signal[-1]) > band
+    for signal, band, final in zip(signals, bands, finals):
+        outside = np.abs(signal - final) > band
         outside &= after
         if not outside.any():
             continue
         index = np.nonzero(outside)[0][-1]
+        if index == len(time) - 1:
+            latest = time[-1]
+            continue
         # interpolate the exit between the last sample outside and the next one
-        final = signal[-1]
         first, second = abs(signal[index] - final), abs(signal[index + 1] - final)
         fraction = (first - band) / (first - second) if first != second else 0.0
         fraction = min(max(fraction, 0.0), 1.0)
@@ -251,61 +271,97 @@ def eye_opening(time, signal, bits, unit_interval, first_bit, bit_count,
 
 
 # sub-commands
+# Each returns (name, value) pairs in print order. A name may come once for each case of
+# its bench, and every value printed is judged.
+
+# average photocurrents of the ac and noise benches, in uA, as the decks name their files
+LIGHTS = (0, 60, 110)
+STAGES = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
+WAKE_CASES = {"short": "dark", "unbounded": "dark", "dark_to_lit": "lit", "lit_to_dark": "dark"}
+EYE_CASES = ("mid", "top")
+
+
+def read_response(path):
+    data = read_table(path, ["frequency", "real(v(out))", "imag(v(out))"], min_rows=100)
+    return data["frequency"], data["real(v(out))"] + 1j * data["imag(v(out))"]
+
 
 def figures_ac(folder):
-    data = read_table(folder / "ac_response.txt",
-                      ["frequency", "real(v(out))", "imag(v(out))"], min_rows=100)
-    freq = data["frequency"]
-    response = data["real(v(out))"] + 1j * data["imag(v(out))"]
-    # the low corner that the VCCR trim loop sets
-    corner = low_corner(freq, response, midband_db(freq, response))
-    return {"gd_ripple_ps": delay_ripple(freq, response) * 1e12, "lf_corner_khz": corner / 1e3}
+    figures = []
+    for light in LIGHTS:
+        freq, response = read_response(folder / f"ac_{light}")
+        mid = midband_db(freq, response)
+        gain = magnitude_db(response)
+        peak = gain[freq >= 0.5e9].max() - mid
+        figures += [
+            ("zt_dbohm", mid),
+            ("bw_ghz", bandwidth(freq, response, mid) / 1e9),
+            ("peaking_db", max(peak, 0.0)),
+            ("flat_db", flatness(freq, response, mid)),
+            ("zt_lf_db", np.interp(10e6, freq, gain) - mid),
+            ("gd_ripple_ps", delay_ripple(freq, response) * 1e12),
+            # the low corner that a trim of the DC point sets
+            ("lf_corner_khz", low_corner(freq, response, mid) / 1e3),
+        ]
+    return figures
 
 
 def figures_noise(folder):
-    ac = read_table(folder / "noise_ac.txt",
-                    ["frequency", "real(v(out))", "imag(v(out))"], min_rows=100)
-    noise = read_table(folder / "noise_spectrum.txt",
-                       ["frequency", "onoise_spectrum"], min_rows=100)
-    freq = ac["frequency"]
-    response = ac["real(v(out))"] + 1j * ac["imag(v(out))"]
-    mid_db = midband_db(freq, response)
-    bw = bandwidth(freq, response, mid_db)
-    density = input_noise_density(noise["frequency"], noise["onoise_spectrum"] ** 2,
-                                  10 ** (mid_db / 20), bw)
-    return {"in_avg_pa": density * 1e12}
+    figures = []
+    for light in LIGHTS:
+        freq, response = read_response(folder / f"noise_ac_{light}")
+        noise = read_table(folder / f"noise_spectrum_{light}",
+                           ["frequency", "onoise_spectrum"], min_rows=100)
+        mid_db = midband_db(freq, response)
+        bw = bandwidth(freq, response, mid_db)
+        density = input_noise_density(noise["frequency"], noise["onoise_spectrum"] ** 2,
+                                      10 ** (mid_db / 20), bw)
+        figures.append(("in_avg_pa", density * 1e12))
+    return figures
 
 
 def figures_wake(folder):
-    stages = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
-    point = read_table(folder / "wake_op.txt", [None] + stages, min_rows=1)
-    run = read_table(folder / "wake_tran.txt",
-                     ["time", "v(out)", "i(vidd)", "v(pwdn_drive)"] + stages, min_rows=100)
-    error = live_error_pct([point[name][0] for name in stages], [run[name][-1] for name in stages])
-    if error > 2:
-        raise FigureError(f"stage currents end {error:.3g}% away from the operating point, "
-                          "so the bias did not come back")
-    time = run["time"]
-    event = falling_edge(time, run["v(pwdn_drive)"])
-    supply = run["i(vidd)"]
-    if abs(supply[-1]) <= 0:
-        raise FigureError("no supply current at the end of the run")
-    # A circuit that never powered down would wake up in no time at all
-    asleep = np.interp(event, time, supply)
-    if abs(asleep) > 0.1 * abs(supply[-1]):
-        raise FigureError(f"supply current at the fall of PWDN is {100 * asleep / supply[-1]:.3g}% "
-                          "of the final one, so there was no power-down to wake from")
-    settle = settling_time(time, [run["v(out)"], supply], [10e-3, 0.02 * abs(supply[-1])], event)
-    return {"live_err_pct": error, "t_ns": settle * 1e9}
+    points = {}
+    for light in ("dark", "lit"):
+        # an operating point has no scale, so wrdata repeats its first vector as one
+        point = read_table(folder / f"wake_op_{light}", [None, "v(out)", "i(vidd)"] + STAGES,
+                           min_rows=1)
+        points[light] = {name: values[0] for name, values in point.items()}
+    figures = []
+    for case, light in WAKE_CASES.items():
+        point = points[light]
+        run = read_table(folder / f"wake_{case}",
+                         ["time", "v(out)", "i(vidd)", "v(pwdn_drive)"] + STAGES, min_rows=100)
+        time = run["time"]
+        event = falling_edge(time, run["v(pwdn_drive)"])
+        supply = run["i(vidd)"]
+        final_supply = point["i(vidd)"]
+        if abs(final_supply) <= 0:
+            raise FigureError(f"no supply current at the {light} operating point")
+        # A circuit that never powered down would wake up in no time at all
+        asleep = np.interp(event, time, supply)
+        if abs(asleep) > 0.1 * abs(final_supply):
+            raise FigureError(f"{case}: supply current at the fall of PWDN is "
+                              f"{100 * asleep / final_supply:.3g}% of the live one, "
+                              "so there was no power-down to wake from")
+        settle = settling_time(time, [run["v(out)"], supply], [10e-3, 0.02 * abs(final_supply)],
+                               event, finals=[point["v(out)"], final_supply])
+        error = live_error_pct([point[name] for name in STAGES], [run[name][-1] for name in STAGES])
+        figures += [("t_ns", settle * 1e9), ("live_err_pct", error)]
+    return figures
 
 
 def figures_eye(folder):
-    run = read_table(folder / "eye_tran.txt", ["time", "v(out)"], min_rows=1000)
     bits = prbs7.prbs7(prbs7.BITS_PER_PERIOD)
     first = prbs7.WARMUP_PERIODS * prbs7.BITS_PER_PERIOD
     count = (prbs7.PERIODS - prbs7.WARMUP_PERIODS) * prbs7.BITS_PER_PERIOD - 7
-    height, width = eye_opening(run["time"], run["v(out)"], bits, prbs7.UNIT_INTERVAL, first, count)
-    return {"height_mv": height * 1e3, "width_ps": width * 1e12}
+    figures = []
+    for case in EYE_CASES:
+        run = read_table(folder / f"eye_{case}", ["time", "v(out)"], min_rows=1000)
+        height, width = eye_opening(run["time"], run["v(out)"], bits, prbs7.UNIT_INTERVAL,
+                                    first, count)
+        figures += [("height_mv", height * 1e3), ("width_ps", width * 1e12)]
+    return figures
 
 
 COMMANDS = {"ac": figures_ac, "noise": figures_noise, "wake": figures_wake, "eye": figures_eye}
@@ -320,11 +376,11 @@ def main(argv=None):
     except FigureError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in figures:
         if not np.isfinite(value):
             print(f"{arguments.bench}: {name} is not finite", file=sys.stderr)
             return 1
-    for name, value in figures.items():
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

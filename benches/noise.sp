@@ -1,4 +1,4 @@
-Chapip noise bench: output noise at the load, referred to the input by benches/figures.py
+Chapip noise bench: output noise at the load at three lights, referred to the input by benches/figures.py
 .include harness.sp
 .include ../cells/chapip.sp
 
@@ -10,16 +10,22 @@ xload OUT 0 la_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(OUT)
 
 * up to 200 GHz, so that twice a wide corner bandwidth stays inside the sweep
-ac dec 100 10k 200g
-wrdata noise_ac.txt real(v(OUT)) imag(v(OUT))
+foreach light 0 60 110
+  let light_a = $light * 1e-6
+  alter ipd dc = $&light_a
+  save v(OUT)
+  ac dec 100 10k 200g
+  set response_file = noise_ac_$light
+  wrdata $response_file real(v(OUT)) imag(v(OUT))
 
-* .noise saves nothing under a save list, so the list is cleared first
-delete all
-noise v(OUT) Ipd dec 100 10k 200g
-setplot noise1
-wrdata noise_spectrum.txt onoise_spectrum
+  * .noise saves nothing under a save list, so the list is cleared first
+  delete all
+  noise v(OUT) Ipd dec 100 10k 200g
+  setplot noise1
+  set spectrum_file = noise_spectrum_$light
+  wrdata $spectrum_file onoise_spectrum
+end
 .endc
 .end

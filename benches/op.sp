@@ -1,10 +1,15 @@
-Chapip op bench: settled operating point unlit and at 110 uA of photocurrent
+Chapip op bench: Vce over whole transients (settled, wake-up, overload eye) and bias headroom
 .include harness.sp
 .include ../cells/chapip.sp
 
 .param pwdn_rise=1 pwdn_fall=2
-Ipd 0 pd DC 0
+Ilight 0 pd PWL(0 0 1 0)
 xload OUT 0 la_load
+
+* PRBS7 of 10 and 110 uA (Ipd) with 50 uA more beside it: the top of the stated input range,
+* 100 uApp at 110 uA of average photocurrent
+.include prbs7_pwl.inc
+Ishift 0 pd DC 0
 * VSS as a node the lists can name
 Vzero zero 0 0
 
@@ -45,7 +50,7 @@ set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xma.nsg13_hv_nmos n.xdut.xbias.xreg
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmn1.nsg13_hv_nmos n.xdut.xbias.xreg.xmn2.nsg13_hv_nmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmvs.nsg13_hv_nmos )
 
-save v(OUT) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
+save v(OUT) i(vidd) v(pwdn_drive) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 foreach node $hbt_collectors $hbt_emitters $bias_hbt_collectors $bias_hbt_bases
   save v($node)
 end
@@ -60,10 +65,25 @@ foreach name i_q1_ma i_qa_ma i_qb_ma i_qf_ma vout_v i_q1_lit_ma i_qa_lit_ma i_qb
   let $name = 1e99
 end
 
+* eye at the top of the input range, from its operating point at the pattern average
+alter ishift dc = 50e-6
+tran 2p 15.24n
+let k = 1
+repeat $#hbt_collectors
+  let vce = 1e99
+  let vce = vecmax(v($hbt_collectors[$&k]) - v($hbt_emitters[$&k]))
+  if vce gt const.vce_max
+    let const.vce_max = vce
+  end
+  let k = k + 1
+end
+alter ishift dc = 0
+alter @ipd[pwl] = [ 0 0 1 0 ]
+
 * unlit, then lit, each 200 ns from its own operating point
 foreach lit 0 1
   if $lit
-    alter Ipd dc = 110u
+    alter @ilight[pwl] = [ 0 110e-6 1 110e-6 ]
   end
   tran 0.1n 200n
   let last = length(time) - 1
@@ -71,7 +91,7 @@ foreach lit 0 1
   let k = 1
   repeat $#hbt_collectors
     let vce = 1e99
-    let vce = v($hbt_collectors[$&k])[last] - v($hbt_emitters[$&k])[last]
+    let vce = vecmax(v($hbt_collectors[$&k]) - v($hbt_emitters[$&k]))
     if vce gt const.vce_max
       let const.vce_max = vce
     end
@@ -115,6 +135,11 @@ foreach lit 0 1
   end
 end
 
+.endc
+
+.include wake_cases.inc
+
+.control
 setplot const
 let failed = abs(vce_max) ge 1e98
 foreach name i_q1_ma i_qa_ma i_qb_ma i_qf_ma vout_v i_q1_lit_ma i_qa_lit_ma i_qb_lit_ma i_qf_lit_ma vout_lit_v

@@ -1,10 +1,9 @@
-Chapip wake bench: wake-up after 500 ns of power-down, checked against the live operating point
+Chapip wake bench: wake-up from four power-down cases, against the live operating point
 .include harness.sp
 .include ../cells/chapip.sp
 
-* enabled for 10 ns from the operating point, powered down for 500 ns, then 1 us awake
-.param pwdn_rise=10n pwdn_fall=510n
-Ipd 0 pd DC 0
+.param pwdn_rise=1 pwdn_fall=2
+Ilight 0 pd PWL(0 0 1 0)
 xload OUT 0 la_load
 
 .control
@@ -13,11 +12,20 @@ option noinit
 set wr_singlescale
 set wr_vecnames
 save v(OUT) i(vidd) v(pwdn_drive) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
+set hbt_collectors = ( )
+set hbt_emitters = ( )
+setplot const
+let vce_max = -1e99
 
+* live operating points, unlit and at 110 uA
+alter @vpwdn[pwl] = [ 0 0 1 0 ]
+alter @ilight[pwl] = [ 0 0 1 0 ]
 op
-wrdata wake_op.txt v(i_q1) v(i_qa) v(i_qb) v(i_qf)
-
-tran 0.1n 1510n
-wrdata wake_tran.txt v(OUT) i(vidd) v(pwdn_drive) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
+wrdata wake_op_dark v(OUT) i(vidd) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
+alter @ilight[pwl] = [ 0 110e-6 1 110e-6 ]
+op
+wrdata wake_op_lit v(OUT) i(vidd) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 .endc
+
+.include wake_cases.inc
 .end

@@ -71,10 +71,42 @@ def test_low_corner_takes_the_highest_fall_in_either_order():
         pytest.approx(2, rel=0.005)
 
 
-def test_low_corner_fails_on_a_low_frequency_lift():
-    lift = single_pole(FREQ, pole=30e9) * (1 + 0.2 / (1 + 1j * FREQ / 30e6))
+@pytest.mark.parametrize("shape", ["flat", "lift"])
+def test_low_corner_below_the_sweep_is_its_first_point(shape):
+    response = single_pole(FREQ, pole=30e9)
+    if shape == "lift":
+        response = response * (1 + 0.2 / (1 + 1j * FREQ / 30e6))
+    assert figures.low_corner(FREQ, response, figures.midband_db(FREQ, response)) == FREQ[0]
+
+
+def shelf(freq, step_db, corner):
+    """A first-order step of step_db below corner, flat above it."""
+    ratio = 10 ** (step_db / 20)
+    return (ratio + 1j * freq / corner) / (1 + 1j * freq / corner)
+
+
+@pytest.mark.parametrize("step_db", [0.7, -0.7])
+def test_flatness_of_a_shelf_in_either_direction(step_db):
+    response = single_pole(FREQ, pole=30e9) * shelf(FREQ, step_db, 20e6)
+    mid = figures.midband_db(FREQ, response)
+    # the shelf is whole at 1 MHz, and gone by the midband
+    expected = abs(20 * np.log10(abs(response[np.argmin(abs(FREQ - 1e6))])) - mid)
+    assert figures.flatness(FREQ, response, mid) == pytest.approx(expected, abs=0.01)
+    assert figures.flatness(FREQ, response, mid) == pytest.approx(abs(step_db), abs=0.05)
+
+
+def test_flatness_takes_the_worse_of_a_lift_and_a_dip():
+    dip = np.where((FREQ > 100e6) & (FREQ < 120e6), 10 ** (-1.5 / 20), 1)
+    response = single_pole(FREQ, pole=30e9) * shelf(FREQ, 0.5, 20e6) * dip
+    mid = figures.midband_db(FREQ, response)
+    assert figures.flatness(FREQ, response, mid) == pytest.approx(1.5, abs=0.05)
+
+
+def test_flatness_needs_the_whole_band():
+    freq = np.logspace(7, 11, 401)
+    response = single_pole(freq)
     with pytest.raises(figures.FigureError):
-        figures.low_corner(FREQ, lift, figures.midband_db(FREQ, lift))
+        figures.flatness(freq, response, figures.midband_db(freq, response))
 
 
 def test_group_delay_of_a_pure_delay_is_flat():
@@ -240,10 +272,10 @@ def test_pattern_starts_at_the_average_and_keeps_its_edges():
 # files and command line
 
 @pytest.mark.parametrize("case, name, columns", [
-    ("ac_garbled", "ac_response.txt", ["frequency", "real(v(out))", "imag(v(out))"]),
-    ("ac_header", "ac_response.txt", ["frequency", "real(v(out))", "imag(v(out))"]),
-    ("noise_nan", "noise_spectrum.txt", ["frequency", "onoise_spectrum"]),
-    ("wake_missing_column", "wake_tran.txt",
+    ("ac_garbled", "ac_0", ["frequency", "real(v(out))", "imag(v(out))"]),
+    ("ac_header", "ac_0", ["frequency", "real(v(out))", "imag(v(out))"]),
+    ("noise_nan", "noise_spectrum_0", ["frequency", "onoise_spectrum"]),
+    ("wake_missing_column", "wake_short",
      ["time", "v(out)", "i(vidd)", "v(pwdn_drive)", "v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]),
 ])
 def test_garbled_tables_fail(case, name, columns):
@@ -275,55 +307,122 @@ def test_command_fails_without_a_run_folder(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_command_prints_the_ac_figures(tmp_path, monkeypatch, capsys):
-    corner = 100e3
-    response = single_pole(FREQ, pole=1e15, delay=25e-12) * high_pass(FREQ, corner)
-    write_table(tmp_path / "ac_response.txt", ["frequency", "real(v(OUT))", "imag(v(OUT))"],
-                [FREQ, response.real, response.imag])
+def printed_values(output):
+    values = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+def test_command_prints_the_ac_figures_for_each_light(tmp_path, monkeypatch, capsys):
+    corners = {0: 400e3, 60: 200e3, 110: 100e3}
+    for light, corner in corners.items():
+        response = single_pole(FREQ, pole=40e9, delay=25e-12) * high_pass(FREQ, corner)
+        write_table(tmp_path / f"ac_{light}", ["frequency", "real(v(OUT))", "imag(v(OUT))"],
+                    [FREQ, response.real, response.imag])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["ac"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # the high-pass alone adds delay fl / (2 pi (fl^2 + f^2)), falling with frequency
-    tau = lambda f: corner / (2 * np.pi * (corner ** 2 + f ** 2))  # noqa: E731
-    assert float(printed["gd_ripple_ps"]) == pytest.approx((tau(0.5e9) - tau(17e9)) * 1e12, rel=0.01)
-    assert float(printed["lf_corner_khz"]) == pytest.approx(100, rel=0.005)
+    printed = printed_values(capsys.readouterr().out)
+    assert all(len(values) == 3 for values in printed.values())
+    # a first-order section at fc adds delay fc / (2 pi (fc^2 + f^2)), falling with frequency
+    tau = lambda f, fc: fc / (2 * np.pi * (fc ** 2 + f ** 2))  # noqa: E731
+    for index, corner in enumerate(corners.values()):
+        delay = lambda f: tau(f, corner) + tau(f, 40e9)  # noqa: E731
+        assert printed["gd_ripple_ps"][index] == \
+            pytest.approx((delay(0.5e9) - delay(17e9)) * 1e12, rel=0.01)
+        assert printed["bw_ghz"][index] == pytest.approx(40, rel=0.01)
+        assert printed["lf_corner_khz"][index] == pytest.approx(corner / 1e3, rel=0.005)
+        # a first-order section is 10 log10(1 + (f/fc)^2) down, the high-pass at fc/f
+        loss = lambda f: 10 * np.log10(1 + (f / 40e9) ** 2) + 10 * np.log10(1 + (corner / f) ** 2)  # noqa: E731
+        fine = np.linspace(0.5e9, 2e9, 20001)
+        band = np.logspace(6, np.log10(0.5e9), 20001)
+        assert printed["flat_db"][index] == \
+            pytest.approx(np.abs(loss(band) - np.mean(loss(fine))).max(), rel=0.01)
 
 
-def test_command_wake_refuses_a_dead_wake_up(tmp_path, monkeypatch, capsys):
-    stages = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
-    write_table(tmp_path / "wake_op.txt", ["out"] + stages, [[0.2], [5.0], [3.0], [3.0], [6.0]])
-    time = np.linspace(0, 1.5e-6, 3001)
-    asleep = (time > 10e-9) & (time < 510e-9)
-    drive = np.where(asleep, 1.5, 0.0)
-    # the bias stays dead after PWDN falls, so every final value is a dead one
-    dead = time > 10e-9
-    columns = [time, np.where(dead, 0.0, 0.2), np.where(dead, 1e-9, 0.02), drive]
-    columns += [np.where(dead, 0.0, level) for level in (5.0, 3.0, 3.0, 6.0)]
-    write_table(tmp_path / "wake_tran.txt", ["time", "v(OUT)", "i(vidd)", "v(pwdn_drive)"] + stages,
-                columns)
+def test_command_ac_needs_every_light(tmp_path, monkeypatch, capsys):
+    response = single_pole(FREQ)
+    for light in (0, 110):
+        write_table(tmp_path / f"ac_{light}", ["frequency", "real(v(OUT))", "imag(v(OUT))"],
+                    [FREQ, response.real, response.imag])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert figures.main(["wake"]) == 1
-    assert "t_ns" not in capsys.readouterr().out
+    assert figures.main(["ac"]) == 1
+    assert capsys.readouterr().out == ""
 
 
-def test_command_wake_times_a_live_wake_up(tmp_path, monkeypatch, capsys):
-    stages = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
-    write_table(tmp_path / "wake_op.txt", ["out"] + stages, [[0.2], [5.0], [3.0], [3.0], [6.0]])
+STAGES = ["v(i_q1)", "v(i_qa)", "v(i_qb)", "v(i_qf)"]
+LEVELS = {"dark": (0.2, 0.02, 5.0, 3.0, 3.0, 6.0), "lit": (0.19, 0.021, 5.4, 3.3, 3.0, 6.0)}
+CASE_LIGHTS = {"short": "dark", "unbounded": "dark", "dark_to_lit": "lit", "lit_to_dark": "dark"}
+
+
+def write_wake_points(folder):
+    for light, levels in LEVELS.items():
+        write_table(folder / f"wake_op_{light}", ["v(OUT)", "v(OUT)", "i(vidd)"] + STAGES,
+                    [[levels[0]]] + [[value] for value in levels])
+
+
+def write_wake_case(folder, case, recovery, time, fall):
+    """A run whose every column goes from 0 in power-down to its case's live value."""
+    drive = np.where((time > 10e-9) & (time < fall), 1.5, 0.0)
+    levels = LEVELS[CASE_LIGHTS[case]]
+    columns = [time, levels[0] * recovery, levels[1] * recovery, drive]
+    columns += [level * recovery for level in levels[2:]]
+    write_table(folder / f"wake_{case}", ["time", "v(OUT)", "i(vidd)", "v(pwdn_drive)"] + STAGES,
+                columns)
+
+
+def exponential_wake(time, fall, tau):
+    return np.where(time < fall, 0.0, 1 - np.exp(-np.clip(time - fall, 0, None) / tau))
+
+
+def test_command_wake_times_each_case_against_the_live_point(tmp_path, monkeypatch, capsys):
+    write_wake_points(tmp_path)
     time = np.linspace(0, 1.51e-6, 15101)
-    asleep = (time > 10e-9) & (time < 510e-9)
-    drive = np.where(asleep, 1.5, 0.0)
-    awake = np.clip(time - 510e-9, 0, None)
-    recovery = np.where(asleep, 0.0, 1 - np.exp(-awake / 10e-9) * (time >= 510e-9))
-    columns = [time, 0.2 * recovery, 0.02 * recovery, drive]
-    columns += [level * recovery for level in (5.0, 3.0, 3.0, 6.0)]
-    write_table(tmp_path / "wake_tran.txt", ["time", "v(OUT)", "i(vidd)", "v(pwdn_drive)"] + stages,
+    taus = {"short": 10e-9, "unbounded": 20e-9, "dark_to_lit": 5e-9, "lit_to_dark": 40e-9}
+    for case, tau in taus.items():
+        write_wake_case(tmp_path, case, exponential_wake(time, 510e-9, tau), time, 510e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["wake"]) == 0
+    printed = printed_values(capsys.readouterr().out)
+    # output leaves 10 mV of 0.2 V at tau ln(20), supply 2% at tau ln(50), so ln(50) rules
+    for index, tau in enumerate(taus.values()):
+        assert printed["t_ns"][index] == pytest.approx(tau * 1e9 * np.log(50), rel=3e-3)
+        assert printed["live_err_pct"][index] < 1e-3
+
+
+def test_command_wake_reads_a_wrong_final_point_as_never_settled(tmp_path, monkeypatch, capsys):
+    write_wake_points(tmp_path)
+    time = np.linspace(0, 1.51e-6, 15101)
+    for case in CASE_LIGHTS:
+        write_wake_case(tmp_path, case, exponential_wake(time, 510e-9, 10e-9), time, 510e-9)
+    # the light went up in power-down, but the chip wakes to its dark point as if it were held
+    dark = LEVELS["dark"]
+    columns = [time, dark[0] * np.ones_like(time), dark[1] * np.ones_like(time),
+               np.where((time > 10e-9) & (time < 510e-9), 1.5, 0.0)]
+    asleep = (time > 10e-9) & (time < 511e-9)
+    columns[1][asleep] = 0
+    columns[2][asleep] = 0
+    columns += [level * np.ones_like(time) for level in dark[2:]]
+    write_table(tmp_path / "wake_dark_to_lit", ["time", "v(OUT)", "i(vidd)", "v(pwdn_drive)"] + STAGES,
                 columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["wake"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # output leaves 10 mV of 0.2 V at 10 ns ln(20), supply 2% at 10 ns ln(50)
-    assert float(printed["t_ns"]) == pytest.approx(10 * np.log(50), rel=2e-3)
-    assert float(printed["live_err_pct"]) < 1e-6
+    printed = printed_values(capsys.readouterr().out)
+    assert printed["t_ns"][2] == pytest.approx(1000, rel=1e-3)
+    # QA is furthest off: 3.0 mA against the lit 3.3 mA
+    assert printed["live_err_pct"][2] == pytest.approx(100 * 0.3 / 3.3, rel=1e-3)
+    assert printed["t_ns"][0] < 50
+
+
+def test_command_wake_refuses_a_run_without_power_down(tmp_path, monkeypatch, capsys):
+    write_wake_points(tmp_path)
+    time = np.linspace(0, 1.51e-6, 15101)
+    for case in CASE_LIGHTS:
+        write_wake_case(tmp_path, case, np.ones_like(time), time, 510e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["wake"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 # harness
