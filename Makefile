@@ -13,7 +13,7 @@ corners_slow := ss_cold ss_hot
 corners_fast := ff_hot
 corner_list = $(or $(corners_$(CORNER)),$(CORNER))
 
-.PHONY: all tables bench test pytest signoff core model eye-long datasheet clean
+.PHONY: all tables bench test pytest signoff crossed overload core model eye-long datasheet clean
 
 all: tables bench
 
@@ -38,6 +38,18 @@ signoff:
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)'; \
 	done
+
+# each block's shortest bench at the crossed corners of sweeps/crossed.toml (outside CI)
+crossed:
+	signoff sim sweeps/crossed.toml ac stab pwdn --samples 0 --out build/crossed \
+	  --corner ff_cold_low,ss_hot_high,ss_bcs_cold_low,ff_wcs_hot_high,tt_wcs_hot_low,tt_bcs_cold_high,sf,fs
+
+# eye and chain Vce at large signals (low level 10 uA) and large averages (100 uApp), 1.575 V
+overload:
+	signoff sim sweeps/overload.toml overload --samples 0 --out build/overload/oma \
+	  --at oma=100u,200u,300u,500u,700u,1m
+	signoff sim sweeps/overload.toml overload --samples 0 --out build/overload/average \
+	  --at oma=100u --at average=110u,200u,300u,500u,1m
 
 # not built yet; each stands in signoff/pending
 core model eye-long datasheet:

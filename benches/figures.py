@@ -351,12 +351,12 @@ def figures_wake(folder):
     return figures
 
 
-def figures_eye(folder):
+def figures_eye(folder, cases=EYE_CASES):
     bits = prbs7.prbs7(prbs7.BITS_PER_PERIOD)
     first = prbs7.WARMUP_PERIODS * prbs7.BITS_PER_PERIOD
     count = (prbs7.PERIODS - prbs7.WARMUP_PERIODS) * prbs7.BITS_PER_PERIOD - 7
     figures = []
-    for case in EYE_CASES:
+    for case in cases:
         run = read_table(folder / f"eye_{case}", ["time", "v(out)"], min_rows=1000)
         height, width = eye_opening(run["time"], run["v(out)"], bits, prbs7.UNIT_INTERVAL,
                                     first, count)
@@ -364,7 +364,12 @@ def figures_eye(folder):
     return figures
 
 
-COMMANDS = {"ac": figures_ac, "noise": figures_noise, "wake": figures_wake, "eye": figures_eye}
+def figures_overload(folder):
+    return figures_eye(folder, cases=("mid",))
+
+
+COMMANDS = {"ac": figures_ac, "noise": figures_noise, "wake": figures_wake, "eye": figures_eye,
+            "overload": figures_overload}
 
 
 def main(argv=None):

@@ -257,8 +257,19 @@ def test_prbs7_period_and_balance():
     assert "".join(map(str, bits[:21])) == "111111100000010000011"
 
 
-def test_pattern_file_is_current():
+def test_pattern_files_are_current():
     assert (ROOT / "benches" / "prbs7_pwl.inc").read_text() == prbs7.render()
+    assert (ROOT / "benches" / "prbs7_unit_pwl.inc").read_text() == prbs7.render_unit()
+
+
+def test_unit_pattern_is_the_current_pattern_scaled():
+    bits = prbs7.prbs7(40)
+    current = prbs7.pwl_points(bits)
+    unit = prbs7.pwl_points(bits, -0.5, 0.5)
+    assert [time for time, _ in unit] == [time for time, _ in current]
+    scale = prbs7.HIGH - prbs7.LOW
+    assert [prbs7.AVERAGE + scale * level for _, level in unit] == \
+        pytest.approx([level for _, level in current], abs=1e-12)
 
 
 def test_pattern_starts_at_the_average_and_keeps_its_edges():
