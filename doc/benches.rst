@@ -23,29 +23,39 @@ cells, so they must be changed with them.
 Figures
 -------
 
+The benches run every case that a user of the chip meets: the stated input range of 0 to
+110 uA of average photocurrent, any length of power-down, light that changes while the chip
+sleeps, and an eye at the top of the input range. Where a bench has several cases it prints
+each figure once a case, and every printed value is judged by its row.
+
 =========== ================================================================== =======================
-Bench       Run                                                                Figures
+Bench       Run                                                                Figures, each case
 =========== ================================================================== =======================
-ac          AC 10 kHz to 100 GHz at 100 points a decade, at the unlit .op      zt_dbohm, bw_ghz,
-                                                                               peaking_db, zt_lf_db,
-                                                                               gd_ripple_ps, stage
+ac          AC 100 Hz to 100 GHz at 100 points a decade, at 0, 60 and 110 uA   zt_dbohm, bw_ghz,
+                                                                               peaking_db, flat_db,
+                                                                               zt_lf_db, gd_ripple_ps,
+                                                                               lf_corner_khz, stage
                                                                                currents, vout_v
-noise       AC and .noise at the load over the same sweep                      in_avg_pa
+noise       AC and .noise at the load, 10 kHz to 200 GHz, at 0, 60, 110 uA     in_avg_pa
 sparam      AC into OUT from a 50 Ohm port, load model removed, unlit          s22_db
 power       300 ns transient, enabled and unlit, mean of the last 50 ns       p_mw
-pwdn        20 ns enabled, then 500 ns with PWDN high                          idd_ua, vbase_max_mv
-op          200 ns transient unlit, then 200 ns at 110 uA                      vce_max_v,
-                                                                               bias_headroom_mv, stage
-                                                                               currents and vout_v,
-                                                                               the same with ``_lit``
-wake        10 ns enabled, 500 ns powered down, 1 us after PWDN falls          t_ns, live_err_pct
-eye         three PRBS7 periods at 25 Gb/s, one of warm-up, 0.5 ps steps       height_mv, width_ps
+pwdn        power-down operating point unlit and at 110 uA; 20 ns enabled,     idd_ua, vbase_max_mv
+            then 500 ns with PWDN high
+op          PRBS7 eye at 110 uA average; 200 ns unlit and at 110 uA; the four  vce_max_v (once, over
+            wake cases                                                         all), bias_headroom_mv
+wake        four cases, each ending 1 us after PWDN falls (below)              t_ns, live_err_pct
+eye         PRBS7 at 25 Gb/s, 100 uApp at 60 uA and at 110 uA average          height_mv, width_ps
 =========== ================================================================== =======================
 
 zt_dbohm is the mean of the response in dB over 0.5 to 2 GHz (weighted linearly in
 frequency), and bw_ghz the first frequency above 2 GHz where it falls 3 dB below that.
 peaking_db is the highest dB from 0.5 GHz up less the midband, and never below zero.
-zt_lf_db is the response at 10 MHz less the midband, which self-heating moves.
+flat_db is the largest deviation from the midband between 1 MHz and 0.5 GHz, where a rail
+impedance or self-heating shapes the response below the band that peaking judges.
+zt_lf_db is the response at 10 MHz less the midband. lf_corner_khz is the highest frequency
+below 0.5 GHz where the response falls 3 dB below the midband, which a trim of the chain's
+DC point sets; a response that stays within 3 dB down to 100 Hz reports 0.1 kHz, an upper
+bound.
 
 in_avg_pa follows equation (11) of "A 40-Gb/s Transimpedance Amplifier in 0.18-um CMOS
 Technology" (Section VI). The output noise density squared is integrated from 10 MHz to
@@ -53,32 +63,58 @@ twice the bandwidth, and the root of that is divided by the midband transimpedan
 and by the root of the bandwidth. The midband and bandwidth come from the AC run in the
 same deck, by the definitions above.
 
-In the op bench the HBT list gives collector and emitter nodes, the bias HBTs collector and
-base nodes (300 mV less Vbc), and the bias MOS device paths (Vds less vdss from the PSP
-model). Switches are left out of the MOS list. While no bias device is listed the bench
-prints no bias_headroom_mv, so its row fails as not measured. The base nodes that pwdn
-checks are listed at the top of its control block.
+In the op bench the HBT list gives collector and emitter nodes, and vce_max_v is the largest
+Vce of any listed HBT at any time point of any of its runs. The bias HBTs are also listed by
+collector and base (300 mV less Vbc), and the bias MOS by device path (Vds less vdss from the
+PSP model), at the end of the settled runs. Switches are left out of the MOS list. While no
+bias device is listed the bench prints no bias_headroom_mv, so its row fails as not
+measured. The base nodes that pwdn checks are listed at the top of its control block.
 
-The eye bench starts from the operating point at 60 uA, the pattern average, and drives
-10 and 110 uA with linear 12 ps edges (0 to 100%). The pattern comes from
-``benches/prbs7.py`` (x^7 + x^6 + 1, seed 0x7F), which writes ``prbs7_pwl.inc``. Each bit of
-the two judged periods is sampled at a phase searched over 7 UI on a 0.25 ps grid, for
-either polarity, with the sent bit known. height_mv is the largest inner opening (lowest
-one less highest zero), and width_ps is the width of the region around that phase where
-the eye stays open at the middle of that opening.
+The eye bench starts each case from the operating point at its pattern average and drives
+linear 12 ps edges (0 to 100%), 10 and 110 uA in the first case and 60 and 160 uA in the
+second. The pattern comes from ``benches/prbs7.py`` (x^7 + x^6 + 1, seed 0x7F), which writes
+``prbs7_pwl.inc``. Each bit of the two judged periods is sampled at a phase searched over
+7 UI on a 0.25 ps grid, for either polarity, with the sent bit known. height_mv is the
+largest inner opening (lowest one less highest zero), and width_ps is the width of the
+region around that phase where the eye stays open at the middle of that opening.
 
-wake takes the final output and supply current 1 us after PWDN falls, and t_ns is the
-time from the fall to the last exit from 10 mV and 2% of them. A dead bias would pass
-that, because its final values are dead too. The bench therefore also compares the final
-stage currents with an op analysis in the same deck and prints no t_ns when any stage is
-more than 2% away (live_err_pct), when any op stage current is below 0.1 mA, or when the
-supply current at the fall is above 10% of the final value (no power-down happened).
+Wake-up
+~~~~~~~
+
+``benches/wake_cases.inc`` holds the four cases, and the wake and op benches both run them:
+
+============ =================================================================================
+Case         Run
+============ =================================================================================
+short        enabled and unlit, PWDN high from 10 ns to 510 ns
+unbounded    from the power-down operating point, which is the state after a power-down of
+             any length (every held node at its leakage value), PWDN falls at 20 ns
+dark_to_lit  enabled and unlit, PWDN high from 10 to 510 ns, the light steps to 110 uA at 260 ns
+lit_to_dark  enabled at 110 uA, PWDN high from 10 to 510 ns, the light steps to 0 at 260 ns
+============ =================================================================================
+
+Each case runs until 1 us after PWDN falls. The wake bench computes the live operating points
+unlit and at 110 uA in the same deck, and t_ns is the time from the fall of PWDN to the last
+exit of OUT from 10 mV and of the supply current from 2% of the live point at the case's
+final light. A chip that settles somewhere else never enters that band, and its t_ns is the
+whole 1000 ns. live_err_pct is the largest stage-current error at the end against the live
+point. A case whose supply current at the fall of PWDN is above 10% of the live one had no
+power-down to wake from, and the bench prints nothing.
+
+Sweeps outside CI
+~~~~~~~~~~~~~~~~~
+
+``make crossed`` runs the chain blocks' shortest bench (ac) and the bias's (stab, pwdn) at the
+crossed corners of ``sweeps/crossed.toml``, and ``make overload`` runs
+``benches/overload.sp`` (one PRBS7 period of warm-up and two judged, with the chain's Vce over
+the whole run) at 1.575 V over a range of OMA and average photocurrent. Their results are in
+``doc/crossed_corners.rst`` and ``doc/overload.rst``.
 
 Post-processing
 ---------------
 
-``benches/figures.py`` computes the figures that ngspice's own meas cannot: gd_ripple_ps
-and lf_corner_khz (ac, the low corner that the VCCR trim loop sets), in_avg_pa (noise), t_ns and live_err_pct (wake), height_mv and width_ps (eye). It
+``benches/figures.py`` computes the ac figures, in_avg_pa (noise), t_ns and live_err_pct
+(wake), and height_mv and width_ps (eye and overload). It
 runs as the post script of its bench, reads the files that the deck wrote with wrdata in
 ``$SIGNOFF_DIR``, and exits non-zero without printing a figure when a file is missing, has
 other columns than expected, or holds a value that is not a finite number. In the decks,
@@ -86,8 +122,9 @@ every meas and let starts from a sentinel of 1e99, because ngspice keeps the old
 when one fails, and a sentinel that survives stops the run with ``quit 1``.
 
 ``tests/test_figures.py`` checks each measurement against a signal with a known answer
-(a single pole, a pure delay, white noise, exponential settling, trapezoid NRZ with
-inter-symbol interference and late rising edges), worst-case picks in both orders, and
+(a single pole, a pure delay, a shelf, white noise, exponential settling, a wake-up to the
+wrong point, trapezoid NRZ with inter-symbol interference and late rising edges), worst-case
+picks in both orders, and
 missing or garbled inputs from ``tests/cases/figures/``. Run it with
 ``python3 -m pytest -q tests/test_figures.py``.
 
