@@ -26,6 +26,21 @@ foreach light 0 60 110
   setplot noise1
   set spectrum_file = noise_spectrum_$light
   wrdata $spectrum_file onoise_spectrum
+
+  * each noise run makes two more plots; with the old ones gone the next is noise1 again
+  destroy all
 end
+
+* VB1's own noise, unlit, against its budget of 0.15 nV/rtHz above 50 MHz
+alter ipd dc = 0
+noise v(xdut.vb1) Ipd dec 20 50meg 20g
+setplot noise1
+let vb1_noise_nv = 1e99
+let vb1_noise_nv = vecmax(onoise_spectrum) * 1e9
+if vb1_noise_nv ge 1e98
+  echo "noise bench: VB1 noise not measured"
+  quit 1
+end
+print vb1_noise_nv
 .endc
 .end
