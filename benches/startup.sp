@@ -12,6 +12,14 @@ set num_threads=1
 option noinit
 save i(vidd) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 
+let vdd_v = @vsupply[dc]
+set vdd_value = "$&vdd_v"
+
+* Unlit, then at 110 uA: each case prints its idd_ratio and live_err_pct.
+foreach light 0 110e-6
+alter ipd dc = $light
+alter @vsupply[dc] = $vdd_value
+
 * sentinels, since a failed let or meas keeps its old value
 setplot const
 foreach name op_q1 op_qa op_qb op_qf idd_ramp idd_cycle
@@ -28,8 +36,6 @@ let const.op_q1 = v(i_q1)
 let const.op_qa = v(i_qa)
 let const.op_qb = v(i_qb)
 let const.op_qf = v(i_qf)
-let vdd_v = @vsupply[dc]
-set vdd_value = "$&vdd_v"
 
 * cold start: the supply ramps from 0 V, and the transient starts from the all-off state
 alter @vsupply[dc] = 0
@@ -61,7 +67,7 @@ foreach stage q1 qa qb qf
   let failed = failed + (op_$stage lt 0.5)
 end
 if failed gt 0
-  echo "startup bench: a measurement failed or a stage is off at the operating point, no figures printed"
+  echo "startup bench: a measurement failed or a stage is off at the operating point at $light A"
   quit 1
 end
 
@@ -74,6 +80,9 @@ foreach stage q1 qa qb qf
 end
 let live_err_pct = live_err * 100
 let idd_ratio = idd_ramp / idd_cycle
+echo "startup case at $light A"
 print idd_ratio live_err_pct
+destroy all
+end
 .endc
 .end
