@@ -13,7 +13,7 @@ corners_slow := ss_cold ss_hot
 corners_fast := ff_hot
 corner_list = $(or $(corners_$(CORNER)),$(CORNER))
 
-.PHONY: all tables bench test pytest signoff core model eye-long datasheet clean
+.PHONY: all tables bench test pytest signoff core core-picture model eye-long datasheet clean
 
 all: tables bench
 
@@ -21,7 +21,7 @@ tables:
 	$(PYTHON) tables/sweep.py
 
 # every bench at the chosen corners, one bench and corner a run
-bench:
+bench: core
 	@set -e; for corner in $(corner_list); do for bench in $(BENCHES); do \
 	  echo "== $$bench at $$corner"; \
 	  signoff sim signoff/chapip.toml $$bench --corner $$corner; \
@@ -32,15 +32,22 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: core
 	@mkdir -p build; set -eo pipefail; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)'; \
 	done
 
+# drawn core: build/core.gds, and its picture in doc/
+core:
+	$(PYTHON) layout/core.py
+
+core-picture:
+	$(PYTHON) layout/core.py --picture
+
 # not built yet; each stands in signoff/pending
-core model eye-long datasheet:
+model eye-long datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

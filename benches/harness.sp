@@ -40,7 +40,7 @@ Iref_pulldown 0 ref_pulldown 1m
 xref_pulldown ref_pulldown 0 0 rppd w=3u l=2.16u b=0
 Iref_backterm 0 ref_backterm 1m
 xref_backterm ref_backterm 0 0 rppd w=6u l=0.88u b=0
-Bi_q1 i_q1 0 V=v(xdut.xcore.xin.e1)/v(ref_re1)
+Bi_q1 i_q1 0 V=v(xdut.xcore.e1)/v(ref_re1)
 Bi_qa i_qa 0 V=v(xdut.xcore.ea)/v(ref_re)
 Bi_qb i_qb 0 V=v(xdut.sense)/v(ref_re)
 Bi_qf i_qf 0 V=v(xdut.xef.e)/v(ref_pulldown)+(v(xdut.xef.e)-v(OUT))/v(ref_backterm)

@@ -16,7 +16,7 @@ option noinit
 * Every HBT on the chip, as collector and emitter nodes in the same order.
 * chain: Q1, QA, QB, QF
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
-set hbt_emitters = ( xdut.xcore.xin.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
+set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
 * bias: core Q1 and QN, the Q1 replicas QR1 to QR4, QD, QDH
 set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 )
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er )

@@ -30,6 +30,9 @@ XLD2_2 lbb vccr VSS coil L=0.485n
 
 * stage B: Rd2 162 Ohm on X2, Rd1 144 Ohm on X3, load on VCCS
 Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=0.98u lrd1=0.84u
+* stage B's wire load estimates; the core's come from its extracted layout
+Cw_x3 x3 VSS 4f
+Cw_bb bb VSS 3f
 
 * X3: Ld1 0.23 x, Ls1 0.06 x, Ld2 0.49 x (R 144 Ohm, Cd 69 fF, Cg near 0)
 XLD1_3 lcb vccs VSS coil L=0.266n

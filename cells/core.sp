@@ -3,7 +3,7 @@
 .include gain_stage.sp
 
 .subckt core IN B1 LT C1 LC1 BA LBA CA LCA VSS
-Xin IN B1 C1 LT LC1 VSS tia_in
+Xin IN B1 C1 LT LC1 e1 VSS tia_in
 * stage A: Rd2 100 Ohm on X1, Rd1 162 Ohm on X2
 Xga BA LBA CA LCA ea VSS gain_stage lrd2=0.50u lrd1=0.98u
 .ends core

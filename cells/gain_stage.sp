@@ -20,8 +20,4 @@ XRE E VSS VSS rsil w=4u l=9.0u b=0
 
 * Rd1 of the collector node, to this stage's rail through Ld1
 XRD1 C LC VSS rppd w=2u l={lrd1} b=0
-
-* wire load estimates
-Cw_c C VSS 4f
-Cw_b B VSS 3f
 .ends gain_stage

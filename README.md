@@ -77,15 +77,19 @@ The kit comes from `PDK_ROOT` (default `/opt/pdk`); the Makefile sets `PDK=ihp-s
 | `make bench CORNER=tt` | every bench at one corner (`tt`, `ss_cold`, `ss_hot`, `ff_hot`, or `typical`, `slow`, `fast`) |
 | `make test` | the pytest tests, then `signoff run` on every configuration in `signoff/` |
 | `make tables` | npn13G2 and sg13_hv tables that size the cells |
+| `make core` | the drawn core, `build/core.gds` (`doc/layout.rst`); `make core-picture` redraws `doc/core_layout.png` |
 
-`make core`, `make model`, `make eye-long` and `make datasheet` are not built yet and fail
-with a pointer to `signoff/pending`.
+`make model`, `make eye-long` and `make datasheet` are not built yet and fail with a pointer
+to `signoff/pending`.
 
 The project needs ngspice 45, the IHP SG13G2 kit, Python 3 with the packages of
 `requirements.txt`, and `signoff`, the sign-off tool installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which CI prints.
-`.ci/run` installs what the project uses and calls `make tables` and `make test`.
+`.ci/run` installs what the project uses and calls `make tables` and `make test`, which
+draws the core first. `make core` needs gdstk and KLayout's Python module (the `klayout`
+package of `requirements.txt`), so run it with the Python of `build/venv` or another that
+has both.
 
 ## Layout of the project
 
@@ -94,6 +98,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `cells/` | one block a file: `tia_in`, `gain_stage`, `out_ef`, `bias`, `coil`, `core`, `chapip` |
 | `benches/` | ngspice decks, `harness.sp`, and `figures.py`, the measurement code of the post scripts |
 | `tables/` | `make tables` and its CSV tables |
-| `signoff/` | `chapip.toml`, the copied limits and `pending` |
+| `layout/` | `core.py`, the drawing of the core |
+| `signoff/` | `chapip.toml`, `core.toml` (the drawn core), the copied limits and `pending` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `faults/` (planted-fault patches) |
 | `doc/` | design notes, the review table and notes on each design failure |
