@@ -13,7 +13,7 @@ corners_slow := ss_cold ss_hot
 corners_fast := ff_hot
 corner_list = $(or $(corners_$(CORNER)),$(CORNER))
 
-.PHONY: all tables bench test pytest signoff crossed overload core model eye-long datasheet clean
+.PHONY: all tables bench test pytest signoff crossed overload core core-picture model eye-long datasheet clean
 
 all: tables bench
 
@@ -21,7 +21,7 @@ tables:
 	$(PYTHON) tables/sweep.py
 
 # every bench at the chosen corners, one bench and corner a run
-bench:
+bench: core
 	@set -e; for corner in $(corner_list); do for bench in $(BENCHES); do \
 	  echo "== $$bench at $$corner"; \
 	  signoff sim signoff/chapip.toml $$bench --corner $$corner; \
@@ -32,7 +32,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: core
 	@mkdir -p build; set -eo pipefail; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -51,8 +51,15 @@ overload:
 	signoff sim sweeps/overload.toml overload --samples 0 --out build/overload/average \
 	  --at oma=100u --at average=110u,200u,300u,500u,1m
 
+# drawn core: build/core.gds, and its picture in doc/
+core:
+	$(PYTHON) layout/core.py
+
+core-picture:
+	$(PYTHON) layout/core.py --picture
+
 # not built yet; each stands in signoff/pending
-core model eye-long datasheet:
+model eye-long datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
