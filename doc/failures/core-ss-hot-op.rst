@@ -15,7 +15,12 @@ schematic's order. The answer does not depend on the order, so the failure is nu
 ``.option itl1=1000 itl6=1000``, ``gminsteps=40 srcsteps=40`` and ``method=gear`` did not
 help.
 
-Not fixed yet. The bench needs an operating point that holds whatever the device order
-(for example a nodeset of the chain's collector levels taken from the schematic run), and
-bw_drawn at ss_hot stays in signoff/pending until it has one. The two hand runs above
-differ from the signed-off netlist, so their 18 GHz is not a result.
+Fix. The first Newton step of the extracted netlist sends an HBT's temperature node to NaN
+before any stepping starts. A minimum conductance of 1e-10 S on every node
+(``gmin=1e-10`` in the ``[spice]`` options of every configuration) keeps that step finite.
+In scratch op runs of the same ss_hot deck both that option and a nodeset of VB1, VCCR and
+VCCS converged, to the same stage currents (Q1 5.044 mA, QA 2.887 mA, QB 3.585 mA, QF
+4.137 mA); the option was kept because it does not depend on the levels of the design.
+At tt, ``signoff sim signoff/chapip.toml ac --corner tt`` with the extracted core gave the
+same figures with and without it (bw 26.89 GHz, zt 54.43 dBOhm), and at ss_hot the ac bench
+now converges at every light (bw 17.68 GHz, zt 50.21 dBOhm, first drawn core).
