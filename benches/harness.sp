@@ -33,9 +33,9 @@ xcap P N cap_cmim w=5.72u l=5.72u
 * 1 mA, so its voltage is the resistance in kOhm at the corner being run. The replicas must
 * follow the cells when those change.
 Iref_re1 0 ref_re1 1m
-xref_re1 ref_re1 0 0 rsil w=10u l=5u b=0
+xref_re1 ref_re1 0 0 rppd w=75u l=1u b=0
 Iref_re 0 ref_re 1m
-xref_re ref_re 0 0 rsil w=4u l=9.0u b=0
+xref_re ref_re 0 0 rppd w=18.4u l=1u b=0
 Iref_pulldown 0 ref_pulldown 1m
 xref_pulldown ref_pulldown 0 0 rppd w=3u l=2.16u b=0
 Iref_backterm 0 ref_backterm 1m

@@ -14,9 +14,9 @@ XQc C B E VSS npn13G2 Nx=2
 XQd C B E VSS npn13G2 Nx=2
 
 * Re 18 Ohm, 54 mV: about 65 mV of whole emitter drop with Q's own 3.6 Ohm, so the gain
-* is Rd1 || Rd2 over about 30 Ohm (2.7 in stage A, 2.4 in stage B). 4 um wide keeps it
-* below the kit's 2 mA/um for rsil up to 8 mA.
-XRE E VSS VSS rsil w=4u l=9.0u b=0
+* is Rd1 || Rd2 over about 30 Ohm (2.7 in stage A, 2.4 in stage B). It is rppd like the
+* loads, so the gain holds over temperature, and 18 um wide for the kit's 1.2 mA/um.
+XRE E VSS VSS rppd w=18.4u l=1u b=0
 
 * Rd1 of the collector node, to this stage's rail through Ld1
 XRD1 C LC VSS rppd w=2u l={lrd1} b=0

@@ -12,7 +12,8 @@ XQ1c C1 B1 e1 VSS npn13G2 Nx=2
 XQ1d C1 B1 e1 VSS npn13G2 Nx=2
 
 * Re1 4.4 Ohm, 22 mV: with Q1's own 3.6 Ohm about 40 mV of emitter drop
-XRE1 e1 VSS VSS rsil w=10u l=5u b=0
+* rppd like the loads, so the stage gain is a ratio of like resistors over temperature
+XRE1 e1 VSS VSS rppd w=75u l=1u b=0
 
 * Rd1 of X1, 100 Ohm; with Rd2 in stage A the load is 50 Ohm, 250 mV at 5 mA
 XRD1 C1 LC1 VSS rppd w=4u l=1.27u b=0
