@@ -31,16 +31,18 @@ xcap P N cap_cmim w=5.72u l=5.72u
 * stage currents in mA
 * Each emitter resistor has a replica here, with the geometry of its cell, carrying exactly
 * 1 mA, so its voltage is the resistance in kOhm at the corner being run. The replicas must
-* follow the cells when those change.
+* follow the cells when those change (Re1, Re of stages A and B, the pull-down).
 Iref_re1 0 ref_re1 1m
-xref_re1 ref_re1 0 0 rppd w=75u l=1u b=0
-Iref_re 0 ref_re 1m
-xref_re ref_re 0 0 rppd w=18.4u l=1u b=0
+xref_re1 ref_re1 0 0 rppd w=50u l=1u b=0
+Iref_rea 0 ref_rea 1m
+xref_rea ref_rea 0 0 rppd w=25.4u l=1u b=0
+Iref_reb 0 ref_reb 1m
+xref_reb ref_reb 0 0 rppd w=16.5u l=1u b=0
 Iref_pulldown 0 ref_pulldown 1m
-xref_pulldown ref_pulldown 0 0 rppd w=3u l=2.16u b=0
+xref_pulldown ref_pulldown 0 0 rppd w=3u l=1.46u b=0
 Iref_backterm 0 ref_backterm 1m
 xref_backterm ref_backterm 0 0 rppd w=6u l=0.88u b=0
 Bi_q1 i_q1 0 V=v(xdut.xcore.xin.e1)/v(ref_re1)
-Bi_qa i_qa 0 V=v(xdut.xcore.ea)/v(ref_re)
-Bi_qb i_qb 0 V=v(xdut.sense)/v(ref_re)
+Bi_qa i_qa 0 V=v(xdut.xcore.ea)/v(ref_rea)
+Bi_qb i_qb 0 V=v(xdut.sense)/v(ref_reb)
 Bi_qf i_qf 0 V=v(xdut.xef.e)/v(ref_pulldown)+(v(xdut.xef.e)-v(OUT))/v(ref_backterm)

@@ -92,7 +92,7 @@ XQR1 OUT OUT ER VSS npn13G2 Nx=2
 XQR2 OUT OUT ER VSS npn13G2 Nx=2
 XQR3 OUT OUT ER VSS npn13G2 Nx=2
 XQR4 OUT OUT ER VSS npn13G2 Nx=2
-XRER ER VSS VSS rppd w=75u l=1u
+XRER ER VSS VSS rppd w=50u l=1u
 
 * VB1 decoupling, 150 pF
 XCO OUT VSS cap_cmim w=316u l=316u
@@ -134,15 +134,11 @@ XMPS OUT PDS PS VCC sg13_hv_pmos w=6000u l=0.45u ng=600
 XCO OUT VSS cap_cmim w=365u l=365u
 
 * reference drop for stage B: 50 uA in 60 times its Re
-* XRDR is three strips of the same length as Re, each a twentieth of its width, so the two
-* keep their ratio over temperature.
 * The diode in series leaves XMDR less headroom, so DREF rises later in a supply ramp and the
 * trim winds up less while the chain is still coming up. 65u makes up for the lower drain voltage.
 XMDR DH PG2 VCC VCC sg13_hv_pmos w=65u l=0.5u ng=6
 XQDH DH DH DREF VSS npn13G2 Nx=1
-XRDR1 DREF DR1 VSS rppd w=0.92u l=1u
-XRDR2 DR1 DR2 VSS rppd w=0.92u l=1u
-XRDR3 DR2 VSS VSS rppd w=0.92u l=1u
+XRDR DREF VSS VSS rppd w=0.5u l=2.066u
 
 * trim amplifier, degenerated to keep the loop below 100 kHz
 XRTT OUT TTR VSS rppd w=0.5u l=240u

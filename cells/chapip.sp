@@ -10,31 +10,37 @@
 Xbias PWDN sense vb1 vccr vccs VCC VSS bias
 
 * input pi network: PD and IN, L_in, Q1 base
-* Coil values are given as a fraction of the start value 1.50, 0.86 or 0.80 times R^2 Cd,
-* with Cd and Cg from an AC run of the chain at tt (coil ends not counted).
-* L_T 1.04 x, L_in 0.45 x (R 50 Ohm, Cd 80 fF)
-XLT lt vb1 VSS coil L=0.166n
-XLIN IN b1 VSS coil L=0.078n
+* Each coil is given as a fraction of its start value, 1.50, 0.86 or 0.80 times R^2 Cd for
+* Ld2, Ls1 and Ld1. Cd is the collector capacitance of the npn13g2_ss_hot table at the
+* stage's current, plus the wire estimate and the ends of the coils on that node. The coils
+* were fitted together for the widest bandwidth at ss_hot with at most 1.3 dB of peaking at
+* ff_hot.
+* L_T 0.56 x of the Ld1 value, L_in 0.62 x (R 50 Ohm, Cd 81 fF)
+XLT lt vb1 VSS coil L=0.0901n
+XLIN IN b1 VSS coil L=0.108n
 
 Xcore IN b1 lt x1 lc1 ba lba x2 lca VSS core
 
-* X1: Ld1 0.48 x, Ls1 0.09 x, Ld2 0.76 x (R 100 Ohm, Cd 55 fF, Cg 85 fF)
-XLD1_1 lc1 vccr VSS coil L=0.21n
-XLS1_1 x1 ba VSS coil L=0.043n
-XLD2_1 lba vccr VSS coil L=0.623n
+* X1: Ld1 0.81 x, Ls1 0.23 x, Ld2 1.58 x (R 100 Ohm, Cd 41 fF)
+XLD1_1 lc1 vccr VSS coil L=0.269n
+XLS1_1 x1 ba VSS coil L=0.0824n
+XLD2_1 lba vccr VSS coil L=0.981n
 
-* X2: Ld1 0.21 x, Ls1 0.50 x, Ld2 0.25 x (R 162 Ohm, Cd 49 fF, Cg 69 fF)
-XLD1_2 lca vccr VSS coil L=0.216n
-XLS1_2 x2 bb VSS coil L=0.551n
-XLD2_2 lbb vccr VSS coil L=0.485n
+* X2: Ld1 0.52 x, Ls1 1.18 x, Ld2 0.30 x (R 146 Ohm, Cd 38 fF)
+XLD1_2 lca vccr VSS coil L=0.341n
+XLS1_2 x2 bb VSS coil L=0.826n
+XLD2_2 lbb vccr VSS coil L=0.37n
 
-* stage B: Rd2 162 Ohm on X2, Rd1 144 Ohm on X3, load on VCCS
-Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=0.98u lrd1=0.84u
+* stage B: Rd2 146 Ohm on X2, Rd1 166 Ohm on X3, Re 20 Ohm, load on VCCS
+* Its wire load estimates stay here, because gain_stage also serves stage A in the core.
+Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=0.857u lrd1=1.011u wre=16.5u
+Cw_bb bb VSS 3f
+Cw_x3 x3 VSS 4f
 
-* X3: Ld1 0.23 x, Ls1 0.06 x, Ld2 0.49 x (R 144 Ohm, Cd 69 fF, Cg near 0)
-XLD1_3 lcb vccs VSS coil L=0.266n
-XLS1_3 x3 bf VSS coil L=0.078n
-XLD2_3 lbf vccs VSS coil L=1.05n
+* X3: Ld1 0.51 x, Ls1 0.15 x, Ld2 0.26 x (R 166 Ohm, Cd 33 fF)
+XLD1_3 lcb vccs VSS coil L=0.373n
+XLS1_3 x3 bf VSS coil L=0.122n
+XLD2_3 lbf vccs VSS coil L=0.357n
 
 Xef bf lbf OUT VCC VSS out_ef
 
