@@ -92,7 +92,7 @@ XQR1 OUT OUT ER VSS npn13G2 Nx=2
 XQR2 OUT OUT ER VSS npn13G2 Nx=2
 XQR3 OUT OUT ER VSS npn13G2 Nx=2
 XQR4 OUT OUT ER VSS npn13G2 Nx=2
-XRER ER VSS VSS rsil w=10u l=5u
+XRER ER VSS VSS rppd w=50u l=1u
 
 * VB1 decoupling, 150 pF
 XCO OUT VSS cap_cmim w=316u l=316u
@@ -138,7 +138,7 @@ XCO OUT VSS cap_cmim w=365u l=365u
 * trim winds up less while the chain is still coming up. 65u makes up for the lower drain voltage.
 XMDR DH PG2 VCC VCC sg13_hv_pmos w=65u l=0.5u ng=6
 XQDH DH DH DREF VSS npn13G2 Nx=1
-XRDR DREF VSS VSS rsil w=2u l=308u
+XRDR DREF VSS VSS rppd w=0.5u l=2.066u
 
 * trim amplifier, degenerated to keep the loop below 100 kHz
 XRTT OUT TTR VSS rppd w=0.5u l=240u
