@@ -19,8 +19,8 @@ option noinit
 
 * device lists
 * Every HBT on the chip, as collector and emitter nodes in the same order.
-* chain: Q1, QA, QB, QF
-set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
+* chain: Q1, QA, QB, QF (its collector behind the 20 Ohm resistor)
+set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 xdut.xef.c )
 set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
 * bias: core Q1 and QN, the Q1 replicas QR1 to QR4, QD, QDH
 set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 )

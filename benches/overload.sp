@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 
 * chain HBTs as collector and emitter nodes: Q1, QA, QB, QF
-set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 vcc )
+set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 xdut.xef.c )
 set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
 save v(OUT)
 foreach node $hbt_collectors $hbt_emitters
