@@ -10,13 +10,13 @@ import klayout.db as db
 # sizes from cells/tia_in.sp, cells/gain_stage.sp and the Xga line of cells/core.sp
 # resistors: (kind, w, l) in um; HBTs: (instances, Nx)
 RT = ("rppd", 6.0, 0.88)
-RE1 = ("rsil", 10.0, 5.0)
+RE1 = ("rppd", 50.0, 1.0)
 RD1 = ("rppd", 4.0, 1.27)
-Q1 = (4, 2)
+Q1 = (8, 1)
 RD2A = ("rppd", 2.0, 0.50)
-RDA = ("rppd", 2.0, 0.98)
-REA = ("rsil", 4.0, 9.0)
-QA = (4, 2)
+RDA = ("rppd", 2.0, 0.857)
+REA = ("rppd", 25.4, 1.0)
+QA = (6, 1)
 STRIP = 2.0
 
 GAP = 1.0
@@ -24,6 +24,7 @@ EDGE = 0.8
 STRAP = 0.5
 EMITTER_STRAP = 0.8
 RING = 0.5
+GRID = 0.005
 
 ACTIV, M1, VIA1, M2 = (1, 0), (8, 0), (19, 0), (10, 0)
 LABEL = {M1: (8, 25), M2: (10, 25)}
@@ -109,9 +110,15 @@ def um(value):
     return f"{value:g}u"
 
 
+def on_grid(value):
+    return round(value / GRID) * GRID
+
+
 def resistor(library, size, width=None):
     kind, w, l = size
-    w = width or w
+    # The kit draws on a 5 nm grid, so a schematic length such as 0.857u is drawn to the
+    # nearest grid step (0.855u), well inside the 1% that LVS allows.
+    w, l = on_grid(width or w), on_grid(l)
     tag = f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
     if tag not in cache:
         params = {"w": um(w), "l": um(l)}
@@ -191,16 +198,15 @@ def draw():
     rda = resistor(library, RDA, STRIP)
     unit_rd1 = resistor(library, RD1, STRIP)
     unit_rd2 = resistor(library, RD2A, STRIP)
-    collector, base, emitter = q1.high, q1.low, q1.emitter
+    collector, base = q1.high, q1.low
     pitch = q1.activ.x1 - q1.activ.x0 - RING
 
-    # Q1 row on a common emitter bus; neighbours share the substrate ring
+    # Q1 row; neighbours share the substrate ring
     x_q1 = [EDGE + STRAP - q1.outline.x0 + k * pitch for k in range(Q1[0])]
     for x in x_q1:
         out.place(q1, x, 0)
     out.rect(M1, x_q1[0] + collector.x0, collector.y0, x_q1[-1] + collector.x1, collector.y1)
     out.rect(M1, 0, base.y0, x_q1[-1] + base.x1, base.y1)
-    out.rect(M2, x_q1[0] + emitter.x0, emitter.y0, x_q1[-1] + emitter.x1, emitter.y1)
     out.label("B1", M1, EDGE / 2, base.cy)
     row_q1 = Box(x_q1[0] + q1.outline.x0, q1.outline.y0, x_q1[-1] + q1.outline.x1, q1.outline.y1)
 
@@ -213,7 +219,7 @@ def draw():
     for i, which in enumerate(order):
         device = unit_rd1 if which == "a" else unit_rd2
         length = RD1[2] if which == "a" else RD2A[2]
-        x, y = x_block + i * strip_pitch, y_centre - length / 2
+        x, y = x_block + i * strip_pitch, on_grid(y_centre - on_grid(length) / 2)
         out.place(device, x, y)
         placed.append((which, device.low.moved(x, y), device.high.moved(x, y), device.outline.moved(x, y)))
     a_low = [low for which, low, high, outline in placed if which == "a"]
@@ -253,7 +259,6 @@ def draw():
         out.place(qa, x, 0)
     out.rect(M1, x_qa[0] + qa.high.x0, qa.high.y0, x_qa[-1] + qa.high.x1, qa.high.y1)
     out.rect(M1, b_strap.x0, qa.low.y0, x_qa[-1] + qa.low.x1, qa.low.y1)
-    out.rect(M2, x_qa[0] + qa.emitter.x0, qa.emitter.y0, x_qa[-1] + qa.emitter.x1, qa.emitter.y1)
     row_qa = Box(x_qa[0] + qa.outline.x0, qa.outline.y0, x_qa[-1] + qa.outline.x1, qa.outline.y1)
 
     # X2 load and the right edge
@@ -280,10 +285,12 @@ def draw():
     out.label("BA", M1, ba_strap.cx, top_edge - EDGE / 2)
 
     # emitter resistors under their rows, fed by one M2 strap per HBT
+    # The emitters meet only on the plate over the resistor's head. A Metal2 bus along the
+    # emitters, between the base and collector buses, added 0.7 fF to each of B1 and X1.
     def emitter_resistor(device, xs, hbt, row):
         centre = (xs[0] + xs[-1]) / 2 + hbt.emitter.cx
-        x = centre - device.outline.cx
-        y = row.y0 - GAP - device.outline.y1
+        x = on_grid(centre - device.outline.cx)
+        y = on_grid(row.y0 - GAP - device.outline.y1)
         out.place(device, x, y)
         head, foot = device.high.moved(x, y), device.low.moved(x, y)
         out.vias(head.x0, head.y0, head.x1, head.y1 + 0.3)
@@ -297,9 +304,9 @@ def draw():
     foot_e1, outline_e1 = emitter_resistor(re1, x_q1, q1, row_q1)
     foot_ea, outline_ea = emitter_resistor(rea, x_qa, qa, row_qa)
 
-    # R_T below the west end of the Q1 row, clear of the emitter plate
+    # R_T under the west end of Re1
     x_rt = EDGE + STRAP - rt.outline.x0
-    y_rt = outline_e1.y1 - GAP - 0.3 - GAP - rt.outline.y1
+    y_rt = on_grid(outline_e1.y0 - GAP - rt.outline.y1)
     out.place(rt, x_rt, y_rt)
     in_head, lt_head = rt.low.moved(x_rt, y_rt), rt.high.moved(x_rt, y_rt)
     out.rect(M1, 0, in_head.y0, in_head.x1, in_head.y1)
@@ -311,8 +318,8 @@ def draw():
     bottom = min(outline_e1.y0, outline_ea.y0, y_rt + rt.outline.y0) - GAP
     bus = Box(0, bottom - 1.2, right, bottom)
     out.box(M1, bus)
-    for foot in (foot_e1, foot_ea):
-        out.rect(M1, foot.x0, bus.y1, foot.x1, foot.y1)
+    out.rect(M1, x_rt + rt.outline.x1 + GAP, bus.y1, foot_e1.x1, foot_e1.y1)
+    out.rect(M1, foot_ea.x0, bus.y1, foot_ea.x1, foot_ea.y1)
     tap = Device(pcell(library, "ptap1", {"w": "1u", "l": "0.78u"}, "ptap1"))
     x = bus.x0 + 2.0
     while x + tap.outline.x1 < bus.x1 - 1.0:
@@ -330,7 +337,7 @@ def picture(gds, png):
     view.load_layer_props(str(KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 420)
+    view.save_image(str(png), 1000, 280)
 
 
 def main():
