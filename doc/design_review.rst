@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan went through two reviews, each working concrete cases from the requirements and
+The plan went through four reviews, each working concrete cases from the requirements and
 the plan alone. The first (DR-1 to DR-11) came before any design work, and its fixes are in
 the plan. The second (DR-12 to DR-14) worked its cases by hand, without simulation, during
-the first cut. The table keeps each failing case, how bad
-it was, what we did, and the bench or run of this project that shows it today. "Bench"
+the first cut. The third (DR-15 to DR-26) read the first cut and ran it outside CI at the
+corners, under mismatch, with added wiring, with light, through long power-downs and in
+overload. The fourth (DR-27 to DR-33) read the changed bias plan of version 3 before it was
+designed, with hand calculations and a few scratch runs. The table keeps each failing case,
+how bad it was, what we did, and the bench or run of this project that shows it today. "Bench"
 means the ngspice deck under ``benches/`` that ``signoff run signoff/chapip.toml`` runs at
 every corner of the row.
 
