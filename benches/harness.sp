@@ -33,7 +33,7 @@ xcap P N cap_cmim w=5.72u l=5.72u
 * 1 mA, so its voltage is the resistance in kOhm at the corner being run. The replicas must
 * follow the cells when those change (Re1, Re of stages A and B, the pull-down).
 Iref_re1 0 ref_re1 1m
-xref_re1 ref_re1 0 0 rppd w=50u l=1u b=0
+xref_re1 ref_re1 0 0 rppd w=66u l=1u b=0
 Iref_rea 0 ref_rea 1m
 xref_rea ref_rea 0 0 rppd w=25.4u l=1u b=0
 Iref_reb 0 ref_reb 1m

@@ -87,12 +87,11 @@ XCF FG VCC cap_cmim w=164u l=164u
 XMF FD FG VCC VCC sg13_hv_pmos w=5850u l=0.5u ng=585
 XMFS OUT PDS FD VCC sg13_hv_pmos w=1000u l=0.45u ng=100
 
-* Q1 replica from separate instances
+* Q1 replica from separate instances, the emitter area of Q1's six Nx 1
 XQR1 OUT OUT ER VSS npn13G2 Nx=2
 XQR2 OUT OUT ER VSS npn13G2 Nx=2
 XQR3 OUT OUT ER VSS npn13G2 Nx=2
-XQR4 OUT OUT ER VSS npn13G2 Nx=2
-XRER ER VSS VSS rppd w=50u l=1u
+XRER ER VSS VSS rppd w=66u l=1u
 
 * VB1 decoupling, 150 pF
 XCO OUT VSS cap_cmim w=316u l=316u

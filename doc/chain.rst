@@ -30,9 +30,9 @@ so more instances give a smaller Vbe error. The sizes come from the ``make table
      - Emitter
      - Load at its collector node
    * - input, Q1
-     - eight Nx 1
+     - six Nx 1
      - 5.0 mA
-     - Re1 6.6 Ohm
+     - Re1 5 Ohm
      - Rd1 100 Ohm and Rd2 of stage A 100 Ohm
    * - stage A, QA
      - six Nx 1
@@ -51,9 +51,14 @@ so more instances give a smaller Vbe error. The sizes come from the ``make table
      - 20 Ohm to VCC
 
 Each Nx 1 instance has 28.5 Ohm of internal emitter resistance, so the six instances of a
-gain stage add 4.75 Ohm to its Re and eight add 3.6 Ohm to Re1. Q1's eight Nx 1 instances
-have the emitter area of the VB1 replica's four Nx 2 instances, so the replica still sets
-Q1's current.
+stage add 4.75 Ohm to its emitter resistor. Q1's six Nx 1 instances have the emitter area
+of the VB1 replica's three Nx 2 instances, so the replica still sets Q1's current.
+
+Q1 went from eight instances to six because the input node was the slowest network in the
+chain. Two fewer instances take about 8 fF of Cmu and Ccs off B1 and X1, and at ss_hot
+with 110 uA the bandwidth rose from 18.4 to 21.8 GHz with the same coils. The smaller Q1
+has more internal emitter resistance, so Re1 went from 6.6 to 5 Ohm to win back 0.8 dB of
+Zt, and the replica's Re1 copy (XRER) and the current probe in the harness follow it.
 
 DC levels
 ---------
@@ -64,8 +69,9 @@ X2's load drop. Both sums are about 0.29 V at tt, and they must stay equal when 
 drops changes. An error of stage 1 reaches QA's current through the trim loop with a gain
 of RL2 over RL2 minus QA's emitter resistance, so stage A has the smaller emitter drop.
 
-The table holds the DC targets at tt, dark, from ``signoff sim signoff/chapip.toml ac
---corner tt --samples 0`` and the same operating point printed node by node (schematic).
+The table holds the DC targets at tt, dark, on the schematic. The stage currents come from
+``signoff sim signoff/chapip.toml ac --corner tt --samples 0 --schematic`` and the node
+levels from the same operating point printed node by node.
 
 .. list-table::
    :header-rows: 1
@@ -73,98 +79,235 @@ The table holds the DC targets at tt, dark, from ``signoff sim signoff/chapip.to
    * - Quantity
      - Target at tt
    * - Q1, QA, QB, QF current
-     - 4.96, 3.28, 3.35, 5.60 mA
+     - 4.94, 3.25, 3.35, 5.58 mA
    * - emitter drops (e1, ea, SENSE, QF emitter)
-     - 33, 43, 67, 335 mV
+     - 25, 42, 67, 335 mV
    * - load drops (X1, X2 below VCCR, X3 below VCCS, QF collector below VCC)
-     - 264, 252, 284, 112 mV
+     - 263, 251, 285, 112 mV
    * - VB1, VCCR, VCCS
-     - 0.887, 1.153, 1.476 V
+     - 0.893, 1.152, 1.476 V
    * - X1, X2, X3, OUT
-     - 0.889, 0.901, 1.191, 0.168 V
+     - 0.888, 0.901, 1.191, 0.168 V
    * - DREF
-     - 67 mV
+     - 68 mV
 
 With 110 uA of average photocurrent Q1's base rises by R_T times the current, Q1 runs
-about 9% higher and the trim lifts VCCR by about 38 mV. The highest VCCR met was 1.245 V
-at ff_hot with 110 uA.
+about 9% higher and the trim lifts VCCR by about 38 mV. The highest VCCR met in the first
+resize was 1.245 V at ff_hot with 110 uA, and it was not measured again since.
 
 Results
 -------
 
-Figures from the schematic with the estimated wire loads, dark unless a photocurrent is
-given. ``ac`` and ``noise`` come from ``signoff sim signoff/chapip.toml BENCH --corner C
---samples 0``. The 110 uA columns, and the noise at 60 and 110 uA, come from copies of the
-ac and noise decks with the DC of Ipd set, run the same way.
+Every figure below is from the schematic, with the core wire estimates of the first drawing
+(B1 4.0 fF, X1 6.3 fF, BA 5.7 fF, X2 4.6 fF) added as capacitors beside ``Xcore`` in a
+working copy of ``cells/chapip.sp`` only, since ``cells/core.sp`` must stay free of
+capacitors for LVS. The ac figures at tt, ss_cold and ss_hot come from ``signoff sim
+signoff/chapip.toml ac --corner C --samples 0 --schematic``, which prints each figure at 0,
+60 and 110 uA.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Light (uA)
      - zt_dbohm
      - bw_ghz
      - peaking_db
-     - zt_dbohm, 110 uA
-     - bw_ghz, 110 uA
+     - flat_db
    * - tt
+     - 0
      - 53.28
-     - 27.77
+     - 29.34
      - 0.15
-     - 53.91
-     - 27.38
+     - 1.53
+   * - tt
+     - 60
+     - 53.65
+     - 29.12
+     - 0.15
+     - 1.52
+   * - tt
+     - 110
+     - 53.94
+     - 28.96
+     - 0.15
+     - 1.52
    * - ss_cold
-     - 52.00
-     - 20.67
+     - 0
+     - 51.88
+     - 22.50
      - 0.18
-     - 52.83
-     - 20.25
+     - 1.82
+   * - ss_cold
+     - 60
+     - 52.36
+     - 22.26
+     - 0.18
+     - 1.79
+   * - ss_cold
+     - 110
+     - 52.72
+     - 22.08
+     - 0.18
+     - 1.77
    * - ss_hot
-     - 51.66
-     - 18.76
+     - 0
+     - 51.57
+     - 20.47
      - 0.21
-     - 52.32
-     - 18.44
+     - 1.95
+   * - ss_hot
+     - 60
+     - 51.95
+     - 20.27
+     - 0.20
+     - 1.91
+   * - ss_hot
+     - 110
+     - 52.23
+     - 20.12
+     - 0.20
+     - 1.83
    * - ff_hot
-     - 54.25
-     - 34.30
-     - 1.31
-     - 54.71
-     - 33.91
+     - 0
+     - 54.40
+     - 35.65
+     - 1.43
+     - 1.39
+   * - ff_hot
+     - 60
+     - 54.68
+     - 35.41
+     - 1.40
+     - 1.39
+   * - ff_hot
+     - 110
+     - 54.90
+     - 35.23
+     - 1.37
+     - 1.40
 
-Noise at ss_hot is 29.1, 29.0 and 28.8 pA/rtHz at 0, 60 and 110 uA, and 25.4 pA/rtHz at
-ss_cold dark. ``signoff sim signoff/chapip.toml power --corner tt --samples 0`` gives
-34.1 mW. The op bench (``signoff sim signoff/chapip.toml op --corner C --samples 0``)
-gives a largest Vce of 1.18 V at 1.575 V, lit and unlit. It still reads QF's Vce from VCC,
-which overstates it by the 112 mV of the collector resistor.
+At ff_hot the ac bench lost its operating point at 0 uA (see the failure note on the
+operating point), so the ff_hot rows come from a copy of the ac deck at the same corner and
+lights whose operating point starts from a ``.nodeset`` of every node. That copy gives the
+same figures as the bench where both converge (20.12 GHz at ss_hot with 110 uA in both,
+and 29.32 against 29.34 GHz at tt dark). Its flat_db uses 40 points a decade.
 
-Ten mismatch samples (``signoff sim signoff/chapip.toml ac --corner C``) gave 16.92 to
-20.66 GHz and 51.71 to 53.87 dBOhm at ss_cold (one sample below 17 GHz), and 15.33 to
-18.76 GHz and 51.46 to 53.27 dBOhm at ss_hot in nine samples (three below 17 GHz). The
-tenth sample at ss_hot lost its low corner below the start of the sweep. Note that the
-kit's resistor mismatch is not centred, so the samples read Zt high and bandwidth low.
-The stage currents still spread by a sigma of about 10 to 14%, which this chain does not
-yet meet.
+Noise at ss_hot is 29.3 to 29.5 pA/rtHz over the three lights, and 25.6 to 25.8 pA/rtHz
+at ss_cold (``signoff sim signoff/chapip.toml noise --corner C --samples 0 --schematic``).
+``signoff sim signoff/chapip.toml power --corner tt --samples 0 --schematic`` gives
+34.1 mW. The op bench at tt (``signoff sim signoff/chapip.toml op --corner tt --samples 0
+--schematic``, which also runs at 1.575 V) gives a largest Vce of 1.617 V at 1.575 V and
+1.537 V at 1.5 V, over the 1.3 V limit. The same run on the previous chain gave the same
+1.617 V, so the miss comes from the whole-transient cases that the bench now reads, not
+from this change (see the failure note). The op bench at ff_hot lost its operating point
+like the ac bench, so it gave no Vce there.
+
+Ten mismatch samples (``signoff sim signoff/chapip.toml ac --corner C --schematic``, every
+sample at all three lights) gave these ranges. Note that the kit's resistor mismatch is not
+centred, so the samples read Zt high and bandwidth low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bw_ghz
+     - zt_dbohm
+     - Stage current sigma (Q1, QA, QB, QF)
+   * - ss_cold
+     - 20.09 to 22.33
+     - 51.80 to 53.87
+     - 8.5, 12.5, 15.5, 11.5 %
+   * - ss_hot
+     - 18.15 to 20.29
+     - 51.47 to 53.20
+     - 7.5, 10.5, 13, 13.5 %
+
+Every sample keeps 17 GHz and 50 dBOhm, but ss_hot falls below the 18.6 GHz that leaves
+room for extraction. Its three lowest samples (18.15 to 18.90 GHz) are those with Q1
+running high (5.4 to 5.8 mA dark against 5.0 nominal). Stage A then needs more VCCR than
+the regulator can give at 1.425 V, the trim loses stage B (QB reaches 4.75 mA dark and
+4.88 mA at 110 uA in the lowest sample, against 3.56 nominal) and the follower current
+falls to 2.5 mA, as in the earlier note on VCCR dropout. The spread of Q1's current, which the trim
+passes on to stage A, is the first thing to reduce.
 
 Coils
 -----
 
-The coils were fitted together for the widest bandwidth at ss_hot with at most 1.3 dB of
-peaking at ff_hot, with the series resistance and end capacitance of every coil in the
-chain and the bias in place. ``cells/chapip.sp`` gives each coil as a fraction of its
-start value (1.50, 0.86 and 0.80 times R^2 Cd for Ld2, Ls1 and Ld1). Cd there is the
-collector capacitance of the ``npn13g2_ss_hot`` table at the stage's current, plus the
-wire estimate and the ends of the coils on that node.
+The coils were fitted at all four corners together. Each step scaled one coil, kept it if
+the smaller of the ss_hot and ss_cold bandwidths at 110 uA rose and no corner peaked by more
+than 1.45 dB, and the step shrank from 25% to 6% once no coil moved. ``cells/chapip.sp``
+gives each coil as a fraction of its start value (1.50, 0.86 and 0.80 times R^2 Cd for Ld2,
+Ls1 and Ld1).
 
-The fast corner sets the coils. It has 10% less resistance (bcs), faster devices and, with
-the present bias, about 1.4 times the stage currents of ss_hot, so a coil that gives a flat
-response at ss_hot peaks by 3.7 dB at ff_hot. The slow corners are left almost free of
-peaking (0.2 dB). A bias that holds the stage currents at ff_hot nearer their targets
-would let the coils grow and the slow-corner bandwidth with them.
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Ld1
+     - Ls1
+     - Ld2
+   * - input (L_T, L_in)
+     - 0.70
+     - 0.40
+     -
+   * - X1
+     - 0.65
+     - 0.26
+     - 1.58
+   * - X2
+     - 0.42
+     - 1.18
+     - 0.30
+   * - X3
+     - 0.51
+     - 0.29
+     - 0.26
+
+The fast corner sets the coils. With the fitted set ff_hot peaks by 1.44 dB while ss_cold
+and ss_hot peak by 0.2 dB, and every step of 12% or more on any single coil either cost
+bandwidth at the slow corners or took ff_hot past the limit. The reason is the spread of
+the stage currents. At ff_hot, dark, they are 1.41 (Q1), 1.59 (QA), 1.23 (QB) and 1.69 (QF)
+times those of ss_hot. The bias holds gm times R, but not the HBT's own emitter resistance
+(Vt over I), its fT or the fixed collector capacitances, so ff_hot has 2.2 dB more Zt and
+1.75 times the bandwidth of ss_hot. A network that is well damped at ss_hot is then tuned
+far above its own pole at ff_hot and peaks. Stage A spreads most, because its current is
+set through X1 by the trim and so carries Q1's error as well as its own. A chain whose
+stage currents spread less between ff_hot and the slow corners would let the coils grow.
+
+Low-frequency shape
+-------------------
+
+With VB1, VCCR and VCCS each tied to VSS through 1 F in a copy of the ac deck at tt, the
+chain's own response sits 1.01 dB below the midband from 100 kHz to 3 MHz and comes back
+by 100 MHz. Each common-emitter stage loses about 0.3 dB there and the follower 0.09 dB,
+which points at HBT self-heating (see the failure note). With the real rails the same copy
+gives +1.61 dB at 1 MHz, so the bias rails, not the chain, set flat_db at present. The
+chain's own part was not reduced in this pass.
+
+Open
+----
+
+These plan targets are not met on the schematic yet.
+
+* The worst-corner bandwidth is 20.12 GHz (ss_hot, 110 uA) against the 22 GHz target, and
+  the lowest mismatch sample at ss_hot is 18.15 GHz against 18.6. The fast corner holds the
+  coils, and Q1's current spread pushes the VCCR regulator into dropout in the low samples.
+* The ac and op benches lose their operating point at ff_hot, so the ff_hot figures above
+  come from a copy of the deck with node sets, and Vce at ff_hot is not measured.
+* flat_db is 1.52 to 1.95 dB with the real rails, over the 1 dB project row. The rails
+  make most of it, and the chain's own 1.01 dB of self-heating loss below 10 MHz is still
+  there.
+* The VB1 replica is three Nx 2 instances, because eight Nx 1 instances lost the
+  operating point at ff_hot (see the failure note).
+* The largest Vce over the op bench's transients is 1.617 V at tt and 1.575 V.
+* Power is 34.1 mW at tt, so about 11 to 16 mW of the planned budget is still unspent.
 
 Wire loads
 ----------
 
-The wire load estimates of the four core nodes (B1, X1, BA and X2) sit in ``cells/core.sp``
-and must be left out of the drawn view, because the extracted netlist carries its own.
-Stage B's estimates (its base and X3) sit beside its instance in ``cells/chapip.sp``, since
+The wire load estimates of the four core nodes (B1, X1, BA and X2) must not be in
+``cells/core.sp``, because LVS refuses ideal elements and the extracted netlist carries
+its own. They are only added in a working copy while the schematic is sized. Stage B's
+estimates (its base and X3) sit beside its instance in ``cells/chapip.sp``, since
 ``gain_stage`` is shared with stage A, and the follower keeps its own in ``cells/out_ef.sp``.

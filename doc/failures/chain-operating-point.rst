@@ -15,3 +15,13 @@ Fix. DREF went back to a single rppd strip. The ac bench itself, with one operat
 a run, then converged at all four corners and in every mismatch sample, but the three-level
 copies still failed at ff_hot at 60 uA. The three-light ac and noise benches should be
 checked for this at every corner.
+
+Seen again in the second coil fit, in copies of the ac deck at ff_hot with single coils
+scaled by 0.8 or 1.25 (schematic): the dark operating point ran for more than 150 s without
+an answer, although the coils change only a few tenths of an ohm of series resistance and
+no DC level by more than a millivolt. The same copies converged in about 1 s once every
+node was given a ``.nodeset`` from a converged run, and the fit was done that way. The ac
+bench with the fitted coils converged at all three lights at ff_hot
+(``signoff sim signoff/chapip.toml ac --corner ff_hot --samples 0 --schematic``), where
+with the previous coils it had failed at 60 uA. The operating point at ff_hot is therefore
+still fragile, and a change anywhere in the chain or the bias can lose it again.
