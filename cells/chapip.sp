@@ -34,7 +34,7 @@ XLD2_2 lbb vccr VSS coil L=0.37n
 
 * stage B: Rd2 146 Ohm on X2, Rd1 166 Ohm on X3, Re 20 Ohm, load on VCCS
 * Its wire load estimates stay here, because gain_stage also serves stage A in the core.
-Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=0.857u lrd1=1.011u wre=16.5u
+Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=1.42u wrd2=3u lrd1=1.011u wre=16.5u
 Cw_bb bb VSS 3f
 Cw_x3 x3 VSS 4f
 
