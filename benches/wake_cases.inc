@@ -45,11 +45,14 @@ foreach case $wake_cases
   set wake_file = wake_$case
   wrdata $wake_file v(OUT) i(vidd) v(pwdn_drive) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 
-  * Vce of every listed HBT over the whole run; a node that can't be read leaves 1e99
+  * Vce of every listed HBT in operation, from the fall of PWDN to the end. In power-down
+  * QF's collector sits on VCC with its base and emitter pulled low, which is no operation.
+  * A node that can't be read leaves 1e99.
   let n = 1
   repeat $#hbt_collectors
     let vce = 1e99
-    let vce = vecmax(v($hbt_collectors[$&n]) - v($hbt_emitters[$&n]))
+    let vce_now = v($hbt_collectors[$&n]) - v($hbt_emitters[$&n])
+    meas tran vce max vce_now from=$fall to=$stop
     if vce gt const.vce_max
       let const.vce_max = vce
     end

@@ -123,3 +123,141 @@ every corner of the row.
        and fail when any stage is below 0.5 mA (startup) or 0.1 mA (wake) at the op. The
        project rows startup_live and wake_live hold the error to 2%.
      - startup (startup_live), wake (wake_live)
+   * - DR-15
+     - Wake-up from the power-down operating point (an unbounded power-down) took 17.8 us at
+       tt and 24.4 us at ss_cold, because the VB1 feed gate, the VCCR pass gate and the trim
+       are held on capacitors and leakage takes them to the rails.
+     - blocks wakeup
+     - Not fixed. The bias plan of version 3 drives every control node from a live
+       reference and acquires the trim in a window after enable (reviewed as DR-27 to
+       DR-33); its first cut did not converge at the slow corners and is not in the cell
+       (doc/failures/bias-v3-*.rst). The cell is still version 2.
+     - wake, case unbounded, every corner (pending)
+   * - DR-16
+     - A light change during power-down (0 to 60 uA at tt) gave a 3.07 us wake-up, because
+       the held trim carries the old light's setting.
+     - blocks wakeup
+     - Not fixed, as DR-15.
+     - wake, cases dark_to_lit and lit_to_dark (pending)
+   * - DR-17
+     - Bandwidth at ss_cold fell from 17.28 GHz dark to 16.69 GHz at 110 uA, and the ac and
+       noise benches ran dark only.
+     - blocks bw
+     - ac and noise run at 0, 60 and 110 uA and print every figure for each.
+     - ac, noise
+   * - DR-18
+     - Ten mismatch samples put bandwidth at 13.9 to 17.9 GHz at ss_cold; the locked
+       mismatch rows run at tt only.
+     - blocks bw over mismatch
+     - Project rows bw_mismatch_slow and zt_mismatch_slow run ten samples at ss_cold and
+       ss_hot. The chain moved to Nx 1 instances (six or eight a stage, each its own area
+       draw), and its bandwidth rose with the re-sizing (doc/chain.rst).
+     - ac at 10 samples, ss_cold and ss_hot
+   * - DR-19
+     - Each fF of wiring on B1, X1, BA or X2 cost 0.08 GHz at the slow corners, and the
+       margin covered about 1 fF a node.
+     - blocks bw after extraction
+     - The core is drawn (layout/core.py) and every row of chapip.toml runs on its
+       extracted netlist; core.toml holds bw_drawn. doc/layout.rst gives the wiring per node.
+     - ac with the extracted core (chapip.toml, core.toml)
+   * - DR-20
+     - Zt fell from 53.80 dBOhm at ss_cold to 50.23 at ss_hot, because the emitter resistors
+       were rsil (+3100 ppm/K) and the loads rppd.
+     - blocks zt
+     - Every emitter resistor is rppd like the loads, and the bias current is Vt ln 8 over
+       rppd.
+     - ac at every corner, zt_mismatch_slow
+   * - DR-21
+     - Stage currents moved 1.9 times across the corners, and ff_hot peaked 1.5 dB.
+     - costs bw, peaking
+     - The coils are fitted at all four corners together (doc/chain.rst). The currents still
+       follow Vt ln 8 over rppd by design, so gm times R holds, and the fast corner limits
+       the coils (doc/failures/chain-coils-fast-corner.rst).
+     - ac (stage currents, peaking_db), every corner
+   * - DR-22
+     - The response sat 1.3 to 1.9 dB above the midband from 0.2 to 5 MHz, with a notch at
+       14 MHz, from VB1's 15 Ohm and the VCCR regulator.
+     - costs eye with long runs
+     - Not fixed in the cell (version 2). The project row flatness holds flat_db to 1 dB at
+       every corner and light. The chain's own self-heating dip is about -1 dB at 1 MHz
+       (doc/failures/chain-self-heating-lf.rst).
+     - ac (flat_db), every corner (pending)
+   * - DR-23
+     - The 0.2 nH feed and the VCC decoupling resonate near 1.6 GHz and reach X3 through
+       the unregulated VCCS.
+     - costs gd_ripple, supply rejection
+     - Not fixed in the cell (version 2). Version 3 planned a damped VCC decoupling
+       (DR-31).
+     - ac (gd_ripple_ps, stretch)
+   * - DR-24
+     - QB's Vce reached 1.52 V during slow wake-ups at ff_hot and 1.71 V at 1 mApp of
+       signal, and the op bench read Vce at the operating point only.
+     - blocks vce_max in operation
+     - op reads every HBT's Vce over whole transients: the settled runs, an eye at the top
+       of the input range, and the four wake cases from the fall of PWDN on (in power-down
+       QF's collector sits on VCC with its base and emitter low, which is no operation).
+       make overload states the overload limit (doc/overload.rst).
+     - op (vce_max_v); make overload
+   * - DR-25
+     - The VCCR regulator was in dropout at hot, low-supply corners (bias headroom -65 mV
+       at ss_hot).
+     - costs regulation, supply rejection
+     - Project row bias_headroom_all at every corner. Not fixed in the cell (version 2).
+     - op (bias_headroom_mv), every corner (pending)
+   * - DR-26
+     - One mismatch sample at ss_hot had its trim corner below the 10 kHz start of the ac
+       sweep, and every ac figure of that sample was lost.
+     - voids rows
+     - The ac sweep starts at 100 Hz, and a response that stays within 3 dB down to the
+       first point reports that point as an upper bound of its corner.
+     - ac at 10 samples; tests/test_figures.py
+   * - DR-27
+     - Version 3 plan: live feed gates on PG2, whose 300 uA sink pulls about 80 pF through
+       0.65 V, make wake-up slew-limited (scratch wake run at tt: 188 ns).
+     - blocks wakeup
+     - A 1.2 mA gate line with a boost for about 35 ns after enable, in the version 3 cut
+       (not in the cell).
+     - wake (once version 3 is in the cell)
+   * - DR-28
+     - Version 3 plan: a fast trim window timed from PWDN opens while the chain is still
+       dead (SENSE leaves 0 V only at about 48 ns at ss_cold) and winds the trim to its
+       clamp.
+     - blocks wakeup, wake_live
+     - Window opened by a chain-alive signal, trim capacitor tied to mid-range in
+       power-down, in the version 3 cut (not in the cell); the alive threshold needed
+       changing once (doc/failures/bias-v3-alive-deadlock.rst).
+     - wake (once version 3 is in the cell)
+   * - DR-29
+     - Version 3 plan: the window never opens during a 20 us supply ramp, so start-up
+       is left to the narrow loop.
+     - blocks startup_live
+     - As DR-28: the alive signal, not an enable edge, opens the window.
+     - startup (once version 3 is in the cell)
+   * - DR-30
+     - Version 3 plan: VCCS rises within 1 ns while QB is still off, so QB's Vce is VCCS
+       (1.59 V at ff_hot) during every wake-up.
+     - blocks vce_max
+     - A VCCS precharge below 1.3 V until release, tried in the version 3 cut; it reached
+       only 0.57 V at ss_cold (doc/failures/bias-v3-vccs-precharge.rst). Not fixed.
+     - op (vce_max_v over the wake cases)
+   * - DR-31
+     - Version 3 plan: a rail impedance below its decoupling corner adds to the load it
+       feeds; VB1 at 7.8 Ohm alone gives flat_db 0.77 to 0.91, a series-R VCCS filter 1.13
+       to 2.24, and the chain has its own -1 dB dip at 1 MHz.
+     - blocks flatness
+     - Planned: VB1 at about 3 Ohm or below, no series R in stage B's load, a damped VCC
+       decoupling. Not built.
+     - ac (flat_db)
+   * - DR-32
+     - Version 3 plan: the VB1 replica's own noise, 0.49 nV/rtHz at 10 mA, is three times
+       the VB1 budget of 0.15 nV/rtHz above 50 MHz.
+     - costs the VB1 noise budget
+     - The noise bench prints vb1_noise_nv, the largest VB1 noise density from 50 MHz to
+       20 GHz, so the budget is shown rather than assumed. Not fixed.
+     - noise (vb1_noise_nv)
+   * - DR-33
+     - Version 3 plan: a VCCR shunt with a fixed 2 mA spare cuts off at about 0.3 mA of
+       average light, because the trim raises QA by about as much as Q1 rises.
+     - costs the overload goal
+     - Not built. make overload states the present limit (doc/overload.rst).
+     - make overload
