@@ -9,59 +9,67 @@ gdstk. The routing is short straight Metal1 and Metal2, placed by hand in the sc
 
 .. image:: core_layout.png
 
-The picture is ``build/core.gds`` as drawn by ``make core-picture``. The core is 102.9 um
-by 16.4 um. The sizes are a short table at the top of ``core.py`` and follow the schematic:
-when a resistor, an HBT count or an Nx changes in ``cells/``, the same number is changed
-there and ``make core`` redraws the rest. Lengths that are off the kit's 5 nm grid are drawn
-to the nearest step (Rd1 of X2, l=0.857u, is drawn at 0.855u), well inside the 1% that LVS
-allows.
+The picture is ``build/core.gds`` as drawn by ``make core-picture``. The core is 95.1 um
+by 20.1 um (1912 um2). The sizes are a short table at the top of ``core.py`` and follow the
+schematic: when a resistor, an HBT count or an Nx changes in ``cells/``, the same number is
+changed there and ``make core`` redraws the rest. A length that is off the kit's 5 nm grid
+is drawn to the nearest step, well inside the 1% that LVS allows. The present sizes all sit
+on the grid.
 
 Floorplan
 ---------
 
 The two stages sit side by side, with the signal running from west to east:
 
-* Q1, eight Nx 1 instances in one row. Neighbours share the substrate ring, so the pitch is
-  5.8 um. The collector bus (X1) runs on Metal1 along the top of the row, and the base bus
-  (B1) along the bottom and out to the west edge.
-* Re1 (rppd w=50u l=1u) directly under the Q1 row, about as wide as the row. One 0.8 um
-  Metal2 strap per HBT runs from its emitter down to a plate over Re1's upper head, so
-  every instance sees the same emitter path. The plate is the common emitter bus. A Metal2
-  bus along the emitters inside the row, as in the first drawing, runs between the base and
-  collector buses and added 0.7 fF to each of B1 and X1, so it was left out.
+* Q1, six Nx 1 instances in one row, 35.7 um long. Neighbours share the substrate ring, so
+  the pitch is 5.8 um. The collector bus (X1) runs on Metal1 along the top of the row, and
+  the base bus (B1) along the bottom and out to the west edge.
+* Re1 (rppd w=66u l=1u) under the Q1 row. At 66 um it is almost twice as wide as the row, so
+  it is drawn as two w=33u strips in parallel, one under the other, and LVS merges them
+  back into one w=66u device. One 0.8 um Metal2 strap per HBT runs from its emitter down to
+  a plate over the upper strip's head, so every instance sees the same emitter path. The
+  plate is the common emitter bus (e1). A 2.4 um Metal2 drop at the west end takes e1 on to
+  the lower strip's head, and a 2.4 um Metal1 column at the east end takes the upper
+  strip's foot down to VSS. Each carries half of Q1's current and is as wide as the straps
+  of the three HBTs whose current it carries. A Metal2 bus along the emitters inside the
+  row, as in the first drawing, would run between the base and collector buses. It added
+  0.7 fF to each of B1 and X1 there, so it was left out.
 * R_T under the west end of Re1, between the IN and LT ports.
 * The X1 and BA loads between the rows (see below), with C1, LC1, LBA and BA on the north
   edge.
 * QA, six Nx 1 instances, drawn as the Q1 row, with Re (rppd w=25.4u l=1u) under it. BA
   comes in along the bottom of the row.
-* Rd1 of X2 east of the QA row, with CA and LCA on the east edge.
+* Rd1 of X2 (rppd w=3u l=1.42u, one strip) east of the QA row, with CA and LCA on the east
+  edge.
 * The VSS bus along the south edge, on a row of ptap1 substrate ties. The feet of both
   emitter resistors drop straight onto it.
 
 All HBTs are drawn in the same orientation. X1 and X2 leave their rows straight from the
 collector bus, and B1 and BA enter straight into the base bus. The only crossings of the
-four fast nodes are the emitter straps over the base buses and the X1 bar over the BA head.
+four fast nodes are the emitter straps over the base buses and the X1 bar over the first
+BA strip's head and drop.
 
 Matching
 --------
 
-Rd1 of X1 (tia_in, C1 to LC1, rppd w=4u l=1.27u) and Rd2 of stage A (gain_stage, BA to LBA,
-rppd w=2u l=0.5u) set the PIP response of X1 by their ratio. Both are drawn from strips of
-one width (2 um): Rd1 as two strips in parallel, Rd2 as one strip between them, all centred
-on one horizontal line (A B A). A gradient across the block then moves both alike. The
-two Rd1 strips are joined by Metal2 bars over their heads, which pass above Rd2's heads,
-and Rd2 leaves on Metal1 below and above. LVS merges the two strips back into one w=4u
-device.
+Rd1 of X1 (tia_in, C1 to LC1) and Rd2 of stage A (gain_stage, BA to LBA) set the PIP response
+of X1 by their ratio. Both are rppd w=4u l=1.27u (100 Ohm), so each is drawn as two
+identical 2 um strips in parallel, and the four strips are interleaved A B A B on one
+horizontal line at a pitch of 3 um. A gradient across the block then moves both alike, up to
+the one strip pitch between their centroids. Every strip has the same length, width and
+orientation, and each resistor has one strip at an end of the block.
 
-Both resistors are 100 Ohm, yet no one strip makes both of them whole numbers of units,
-because the schematic gives them different lengths. LVS merges series strips by adding
-their lengths, so Rd1 as units of Rd2 (two in series, two such pairs in parallel) reads as
-w=4u l=1u against l=1.27u and fails. If Rd2 of stage A were sized as rppd w=4u l=1.27u in
-the schematic, the two would be two identical strips each, interleaved A B A B, at the cost
-of a larger strip on BA (see also the current density below).
+The two Rd1 strips are joined by Metal2 bars over their heads, which pass above the heads of
+the first Rd2 strip. The Rd2 strips leave on Metal1: the lower heads drop straight to QA's
+base bus, and the upper heads rise to a bar just above the LC1 heads. LVS merges each pair
+back into one w=4u device.
 
-Q1's eight instances share Re1's plate and QA's six share Re's, as in the schematic. No
-device uses ``m``.
+A B B A would put the two centroids together, but it leaves both outer strips to Rd1 and
+runs the X1 bar over both BA heads. A trial drawing in that order had 0.45 fF between C1 and
+BA, against 0.22 fF in the order drawn.
+
+Q1's six instances share Re1's plate and QA's six share Re's, as in the schematic. No device
+uses ``m``.
 
 Current density
 ---------------
@@ -79,10 +87,10 @@ ff_hot run about 1.4 times higher.
      - Density at tt
      - Density at ff_hot
    * - Re1
-     - 50 um
+     - 66 um
      - 5.0 mA
-     - 0.10 mA/um
-     - 0.14 mA/um
+     - 0.08 mA/um
+     - 0.11 mA/um
    * - Re of stage A
      - 25.4 um
      - 3.3 mA
@@ -94,20 +102,19 @@ ff_hot run about 1.4 times higher.
      - 0.66 mA/um
      - 0.92 mA/um
    * - Rd2 of stage A
-     - 2 um
+     - 4 um
      - 2.6 mA
-     - 1.32 mA/um
-     - 1.85 mA/um
+     - 0.66 mA/um
+     - 0.92 mA/um
    * - Rd1 of X2
-     - 2 um
+     - 3 um
      - 1.7 mA
-     - 0.86 mA/um
-     - 1.21 mA/um
+     - 0.57 mA/um
+     - 0.79 mA/um
 
-The emitter resistors are far inside the limit. Rd2 of stage A is over it at every corner
-and Rd1 of X2 reaches it at ff_hot, because both are 2 um strips that carry half of their
-stage's current. The layout can't widen them without failing LVS, so the fix belongs to the
-schematic (``doc/failures/core-rppd-current-density.rst``).
+Every resistor is inside the limit at every corner. The loads are the closest, at about
+three quarters of it at ff_hot. An earlier schematic had Rd2 of stage A and Rd1 of X2 as
+2 um strips, which were over it (``doc/failures/core-rppd-current-density.rst``).
 
 The npn13G2 cells
 -----------------
@@ -120,8 +127,8 @@ drawing used them.
 
 One Nx 1 cell with a ptap1 beside it, extracted alone with ``signoff extract`` in a
 one-device configuration outside the project, carries 0.28 fF on its base (0.14 fF of it to
-the emitter) and 0.28 fF on its collector. Eight instances therefore bring 2.3 fF to B1 and
-X1 before any wire is drawn, and six bring 1.7 fF to BA and X2.
+the emitter) and 0.28 fF on its collector. Six instances therefore bring 1.7 fF to each of
+B1, X1, BA and X2 before any wire is drawn.
 
 Ports
 -----
@@ -158,7 +165,7 @@ Every port is a label on its metal's text layer in the top cell, at the core edg
    * - LBA
      - north
      - Metal1
-     - Rd2 of stage A upper head; Ld2 to VCCR
+     - Rd2 of stage A upper heads; Ld2 to VCCR
    * - BA
      - north
      - Metal1
@@ -188,7 +195,7 @@ alone (DRC, LVS, extraction of capacitance and the bw_drawn row), and
 .. code-block:: sh
 
    make core
-   signoff run signoff/core.toml -j 4
+   signoff run signoff/core.toml -j 3
    signoff sim signoff/core.toml ac --corner ss_hot --samples 0
    signoff sim signoff/core.toml ac --corner ss_hot --schematic --samples 0
 
@@ -199,10 +206,12 @@ LVS catches it.
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/core.toml -j 4`` on the extracted layout (capacitance only): zero
-DRC violations in the kit's deck, LVS matches every device and the 10 ports (Rd1's two strips merge into one), and the planted fault
-fails LVS. The extraction holds 60.6 fF of wiring in all. Each node's share, summed over its
-capacitances to every other net, is:
+From ``signoff run signoff/core.toml -j 3`` on the extracted layout (capacitance only): zero
+DRC violations in the kit's deck, LVS matches every device and the 10 ports (each pair of
+load strips and the two Re1 strips merge into one device), and the planted fault fails LVS.
+The extraction holds 66.1 fF of wiring in all (core.wiring_fF), most of it on e1 and ea,
+which Re1 and Re hold near VSS. Each fast node's share, summed over its capacitances to
+every other net, is:
 
 .. list-table::
    :header-rows: 1
@@ -210,29 +219,30 @@ capacitances to every other net, is:
    * - Node
      - Extracted
      - Inside the npn13G2 cells
-     - First drawing (four Nx 2)
+     - Previous drawing (eight Q1)
    * - B1
-     - 5.21 fF
-     - 2.27 fF
-     - 3.96 fF
-   * - X1 (C1)
-     - 7.07 fF
-     - 2.25 fF
-     - 6.27 fF
-   * - BA
-     - 5.68 fF
+     - 3.91 fF
      - 1.70 fF
-     - 5.73 fF
-   * - X2 (CA)
-     - 4.22 fF
+     - 5.21 fF
+   * - X1 (C1)
+     - 5.88 fF
      - 1.69 fF
-     - 4.63 fF
+     - 7.07 fF
+   * - BA
+     - 6.35 fF
+     - 1.70 fF
+     - 5.68 fF
+   * - X2 (CA)
+     - 4.38 fF
+     - 1.69 fF
+     - 4.22 fF
 
-BA and X2 came out below the first drawing, and B1 and X1 above it. The Q1 row is 47 um
-long against 30 um before, and the base and collector buses run its whole length over the
-substrate ring. Outside the cells B1 now carries 2.94 fF against about 1.8 fF before, and X1
-4.82 fF against about 3.9 fF, and B1 meets eight emitter straps where it met four. Of B1's
-5.21 fF, 2.06 fF is to e1, which Re1 only partly bootstraps.
+B1 and X1 fell with the Q1 row, which is 35.7 um long against 47 um before. B1 now meets
+six emitter straps where it met eight, and its share to e1 fell from 2.06 fF to 1.52 fF.
+BA rose by 0.67 fF, nearly all of it to VSS, because Rd2 of stage A is now two 2 um by
+1.27 um strips where it was one 2 um by 0.5 um strip. BA carries two lower heads and two
+drops to the base bus, and the block is one strip longer. X2 rose by 0.16 fF with the
+wider 3 um strip of Rd1.
 
 bw_drawn, the bandwidth with the extracted core in the whole receiver, from the same run
 (the ac bench at 0, 60 and 110 uA of photocurrent):
@@ -246,30 +256,35 @@ bw_drawn, the bandwidth with the extracted core in the whole receiver, from the 
      - 110 uA
      - Zt, dark
    * - tt
-     - 26.95 GHz
-     - 26.74 GHz
-     - 26.58 GHz
+     - 29.29 GHz
+     - 29.08 GHz
+     - 28.92 GHz
      - 53.26 dBOhm
    * - ss_cold
-     - 19.92 GHz
-     - 19.69 GHz
-     - 19.52 GHz
-     - 51.97 dBOhm
+     - 22.30 GHz
+     - 22.06 GHz
+     - 21.88 GHz
+     - 51.95 dBOhm
    * - ss_hot
-     - 18.13 GHz
-     - 17.95 GHz
-     - 17.81 GHz
-     - 51.64 dBOhm
+     - 19.92 GHz
+     - 19.72 GHz
+     - 19.57 GHz
+     - 51.77 dBOhm
    * - ff_hot
-     - 33.57 GHz
-     - 33.34 GHz
-     - 33.18 GHz
-     - 54.23 dBOhm
+     - no figure
+     - no figure
+     - no figure
+     - no figure
 
-The row is met at every corner, with 0.81 GHz to spare at ss_hot and 110 uA. The same chain
-with the schematic core, which has no wire load, gives 19.62 GHz dark and 19.28 GHz at
-110 uA at ss_hot (``signoff sim signoff/core.toml ac --corner ss_hot --schematic --samples
-0``), so the layout costs 1.5 GHz there, about 0.067 GHz per fF over the four nodes.
-``signoff sim signoff/chapip.toml ac --corner ss_hot --samples 0`` and ``--corner tt``
-simulate the extracted core in the whole receiver and give the same bandwidth and Zt as
-the rows above.
+At ff_hot the ac bench finds no operating point with this chain, with the schematic core as
+well as the drawn one, so the run ends in SIGNOFF FAIL on bw_drawn alone (``doc/failures/core-ff-hot-op.rst``). At the other three corners the
+row is met, with 2.57 GHz to spare at ss_hot and 110 uA.
+
+The same chain with the schematic core, which has no wire load, gives 21.40 GHz dark and
+21.02 GHz at 110 uA at ss_hot (``signoff sim signoff/core.toml ac --corner ss_hot
+--schematic --samples 0 -j 2``), so the layout costs 1.45 to 1.48 GHz there, about
+0.07 GHz per fF over the four fast nodes.
+
+``signoff sim signoff/chapip.toml ac --corner tt --samples 0 -j 2`` simulates the extracted
+core in the whole receiver and gives the same bandwidth (28.92 to 29.29 GHz) and Zt (53.26 to
+53.92 dBOhm) as the tt row above.

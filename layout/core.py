@@ -1,4 +1,5 @@
 """Chapip core layout: the input stage and gain stage A, written to build/core.gds."""
+import math
 import os
 import sys
 import tempfile
@@ -10,11 +11,11 @@ import klayout.db as db
 # sizes from cells/tia_in.sp, cells/gain_stage.sp and the Xga line of cells/core.sp
 # resistors: (kind, w, l) in um; HBTs: (instances, Nx)
 RT = ("rppd", 6.0, 0.88)
-RE1 = ("rppd", 50.0, 1.0)
+RE1 = ("rppd", 66.0, 1.0)
 RD1 = ("rppd", 4.0, 1.27)
-Q1 = (8, 1)
-RD2A = ("rppd", 2.0, 0.50)
-RDA = ("rppd", 2.0, 0.857)
+Q1 = (6, 1)
+RD2A = ("rppd", 4.0, 1.27)
+RDA = ("rppd", 3.0, 1.42)
 REA = ("rppd", 25.4, 1.0)
 QA = (6, 1)
 STRIP = 2.0
@@ -179,8 +180,11 @@ class Drawing:
 
 
 def strips(count_a, count_b):
-    """Unit strips of two resistors, the second in the middle: A B A, A B B A, ..."""
-    return ["a"] * (count_a // 2) + ["b"] * count_b + ["a"] * (count_a - count_a // 2)
+    """Unit strips of two resistors, alternating from the west: A B A B, A B A, ..."""
+    order = []
+    for k in range(max(count_a, count_b)):
+        order += ["a"] * (k < count_a) + ["b"] * (k < count_b)
+    return order
 
 
 def draw():
@@ -193,9 +197,7 @@ def draw():
     q1 = npn(library, Q1[1])
     qa = npn(library, QA[1])
     rt = resistor(library, RT)
-    re1 = resistor(library, RE1)
-    rea = resistor(library, REA)
-    rda = resistor(library, RDA, STRIP)
+    rda = resistor(library, RDA)
     unit_rd1 = resistor(library, RD1, STRIP)
     unit_rd2 = resistor(library, RD2A, STRIP)
     collector, base = q1.high, q1.low
@@ -241,24 +243,27 @@ def draw():
         out.vias(high.x0, high.y0, high.x1, high.y1 + 0.3)
     out.rect(M2, a_high[0].x0, a_high[0].y0, a_high[-1].x1, a_high[0].y1 + 0.3)
 
-    # BA: strips' lower heads down to the base level, then to QA
-    b_strap = Box(b_low[0].cx - STRAP / 2, base.y0, b_low[-1].cx + STRAP / 2, b_low[0].y1)
-    out.box(M1, b_strap)
+    # BA: each lower head straight down to the base level, then to QA
     for low in b_low:
         out.box(M1, low)
+        out.rect(M1, low.cx - STRAP / 2, base.y0, low.cx + STRAP / 2, low.y1)
+    b_west = b_low[0].cx - STRAP / 2
     ba_strap = Box(block.x1 + GAP, base.y0, block.x1 + GAP + STRAP, base.y1)
 
-    # LBA
-    lba_strap = Box(b_high[0].cx - STRAP / 2, b_high[0].y0, b_high[-1].cx + STRAP / 2, b_high[0].y1)
+    # LBA: risers on M1 to a bar above the LC1 heads
+    bar_y0 = a_high[0].y1 + 0.6
+    lba_bar = Box(b_high[0].cx - STRAP / 2, bar_y0, b_high[-1].cx + STRAP / 2, bar_y0 + STRAP)
+    out.box(M1, lba_bar)
     for high in b_high:
         out.box(M1, high)
+        out.rect(M1, high.cx - STRAP / 2, high.y0, high.cx + STRAP / 2, lba_bar.y1)
 
     # QA row, as Q1
     x_qa = [ba_strap.x1 + GAP - qa.outline.x0 + k * pitch for k in range(QA[0])]
     for x in x_qa:
         out.place(qa, x, 0)
     out.rect(M1, x_qa[0] + qa.high.x0, qa.high.y0, x_qa[-1] + qa.high.x1, qa.high.y1)
-    out.rect(M1, b_strap.x0, qa.low.y0, x_qa[-1] + qa.low.x1, qa.low.y1)
+    out.rect(M1, b_west, qa.low.y0, x_qa[-1] + qa.low.x1, qa.low.y1)
     row_qa = Box(x_qa[0] + qa.outline.x0, qa.outline.y0, x_qa[-1] + qa.outline.x1, qa.outline.y1)
 
     # X2 load and the right edge
@@ -273,36 +278,56 @@ def draw():
     out.label("LCA", M1, right - EDGE / 2, lca_head.cy)
 
     # top edge: C1, LC1, LBA and BA
-    top_edge = max(row_q1.y1, row_qa.y1, block.y1, y_rda + rda.outline.y1) + EDGE
+    top_edge = max(row_q1.y1, row_qa.y1, block.y1, lba_bar.y1, y_rda + rda.outline.y1) + EDGE
     out.rect(M2, c1_strap.x0, c1_strap.y0, c1_strap.x1, top_edge)
     out.label("C1", M2, c1_strap.cx, top_edge - EDGE / 2)
     lc1_x = a_high[0].cx
     out.rect(M2, lc1_x - STRAP / 2, a_high[0].y0, lc1_x + STRAP / 2, top_edge)
     out.label("LC1", M2, lc1_x, top_edge - EDGE / 2)
-    out.rect(M1, lba_strap.x0, lba_strap.y0, lba_strap.x1, top_edge)
-    out.label("LBA", M1, lba_strap.cx, top_edge - EDGE / 2)
+    lba_x = b_high[0].cx
+    out.rect(M1, lba_x - STRAP / 2, lba_bar.y0, lba_x + STRAP / 2, top_edge)
+    out.label("LBA", M1, lba_x, top_edge - EDGE / 2)
     out.rect(M1, ba_strap.x0, ba_strap.y0, ba_strap.x1, top_edge)
     out.label("BA", M1, ba_strap.cx, top_edge - EDGE / 2)
 
     # emitter resistors under their rows, fed by one M2 strap per HBT
     # The emitters meet only on the plate over the resistor's head. A Metal2 bus along the
     # emitters, between the base and collector buses, added 0.7 fF to each of B1 and X1.
-    def emitter_resistor(device, xs, hbt, row):
+    # A resistor wider than its row is split into parallel strips stacked under it.
+    def emitter_resistor(size, xs, hbt, row):
+        kind, width, length = size
+        parts = math.ceil(width / (row.x1 - row.x0))
+        device = resistor(library, (kind, width / parts, length))
         centre = (xs[0] + xs[-1]) / 2 + hbt.emitter.cx
         x = on_grid(centre - device.outline.cx)
-        y = on_grid(row.y0 - GAP - device.outline.y1)
-        out.place(device, x, y)
-        head, foot = device.high.moved(x, y), device.low.moved(x, y)
-        out.vias(head.x0, head.y0, head.x1, head.y1 + 0.3)
+        top = on_grid(row.y0 - GAP - device.outline.y1)
+        heads, feet = [], []
+        for part in range(parts):
+            y = on_grid(top - part * (device.outline.y1 - device.outline.y0 + GAP))
+            out.place(device, x, y)
+            head, foot = device.high.moved(x, y), device.low.moved(x, y)
+            out.vias(head.x0, head.y0, head.x1, head.y1 + 0.3)
+            heads.append(head)
+            feet.append(foot)
         straps = [x_hbt + hbt.emitter.cx for x_hbt in xs]
-        out.rect(M2, min(straps[0] - EMITTER_STRAP / 2, head.x0), head.y0,
-                 max(straps[-1] + EMITTER_STRAP / 2, head.x1), head.y1 + 0.3)
+        out.rect(M2, min(straps[0] - EMITTER_STRAP / 2, heads[0].x0), heads[0].y0,
+                 max(straps[-1] + EMITTER_STRAP / 2, heads[0].x1), heads[0].y1 + 0.3)
         for middle in straps:
-            out.rect(M2, middle - EMITTER_STRAP / 2, head.y1, middle + EMITTER_STRAP / 2, hbt.emitter.cy)
-        return foot, device.outline.moved(x, y)
+            out.rect(M2, middle - EMITTER_STRAP / 2, heads[0].y1, middle + EMITTER_STRAP / 2, hbt.emitter.cy)
 
-    foot_e1, outline_e1 = emitter_resistor(re1, x_q1, q1, row_q1)
-    foot_ea, outline_ea = emitter_resistor(rea, x_qa, qa, row_qa)
+        # lower strips: emitter down the west end on M2, upper feet to VSS down the east end
+        # on M1, each as wide as the straps of the HBTs whose current it carries
+        drop = EMITTER_STRAP * len(xs) / parts
+        for head in heads[1:]:
+            out.rect(M2, head.x0, head.y0, head.x0 + drop, heads[0].y1)
+        column = Box(heads[0].x1 + GAP, feet[-1].y0, heads[0].x1 + GAP + drop, feet[0].y1)
+        for foot in feet[:-1]:
+            out.rect(M1, foot.x0, foot.y0, column.x1, foot.y1)
+        outline = Box(x + device.outline.x0, y + device.outline.y0, x + device.outline.x1, top + device.outline.y1)
+        return feet[-1], outline, column if parts > 1 else None
+
+    foot_e1, outline_e1, column_e1 = emitter_resistor(RE1, x_q1, q1, row_q1)
+    foot_ea, outline_ea, _ = emitter_resistor(REA, x_qa, qa, row_qa)
 
     # R_T under the west end of Re1
     x_rt = EDGE + STRAP - rt.outline.x0
@@ -320,6 +345,8 @@ def draw():
     out.box(M1, bus)
     out.rect(M1, x_rt + rt.outline.x1 + GAP, bus.y1, foot_e1.x1, foot_e1.y1)
     out.rect(M1, foot_ea.x0, bus.y1, foot_ea.x1, foot_ea.y1)
+    if column_e1:
+        out.rect(M1, column_e1.x0, bus.y1, column_e1.x1, column_e1.y1)
     tap = Device(pcell(library, "ptap1", {"w": "1u", "l": "0.78u"}, "ptap1"))
     x = bus.x0 + 2.0
     while x + tap.outline.x1 < bus.x1 - 1.0:
