@@ -277,8 +277,9 @@ bw_drawn, the bandwidth with the extracted core in the whole receiver, from the 
      - no figure
 
 At ff_hot the ac bench finds no operating point with this chain, with the schematic core as
-well as the drawn one, so the run ends in SIGNOFF FAIL on bw_drawn alone (``doc/failures/core-ff-hot-op.rst``). At the other three corners the
-row is met, with 2.57 GHz to spare at ss_hot and 110 uA.
+well as the drawn one, so the run ends in SIGNOFF FAIL on bw_drawn alone
+(``doc/failures/core-ff-hot-op.rst``). At the other three corners the row is met, with
+2.57 GHz to spare at ss_hot and 110 uA.
 
 The same chain with the schematic core, which has no wire load, gives 21.40 GHz dark and
 21.02 GHz at 110 uA at ss_hot (``signoff sim signoff/core.toml ac --corner ss_hot
