@@ -163,14 +163,36 @@ device XMP run out of saturation.
 Open items
 ----------
 
-* VCCR still peaks at about 31 Ohm near 13 MHz (scratch AC run at tt with a test current).
-* startup_live is 2.83% at ss_hot, against 2%. The trim winds up while the chain is still
-  coming up in the ramp and has not come back 2 us after it
-  (``doc/failures/bias-startup-settling.rst``).
-  ff_hot is at 1.91%, close to the limit, because there the trim ends the ramp below its setting
-  and the diode has moved it further below (TRIM 1.8 mV above VTH at the end of the ramp,
-  6.5 mV before the change, against about 10.7 mV settled, scratch runs).
-* wake_live is 1.90% at ss_cold, close to its 2% limit, because the trim amplifier's own
-  charge steps the held trim when ENL reconnects it.
-* A held state droops with leakage, so after a power-down much longer than the bench's 500 ns
-  the wake-up takes longer. This has not been simulated.
+The benches now run the cases a user meets, and version 2 fails several of them. The
+figures of the whole run are in the README; the faults behind them are these.
+
+* Wake-up from the power-down operating point and with the light changed during power-down
+  does not settle within the 1 us of the wake bench (t_ns 1000 ns, stage currents tens of
+  percent off), because the feed gate, the pass gate and the trim are held on capacitors
+  (DR-15, DR-16).
+* During every wake-up QB's Vce and that of the core's QN (collector on PG, which
+  power-down pulls to VCC) pass 1.3 V at 1.575 V, about 1.6 V (DR-24, DR-30).
+* VB1's 15 Ohm and the regulator keep the response 1.5 to 2 dB off the midband below
+  0.5 GHz (flatness, DR-22), and the trim's source and the pass device leave saturation at
+  the hot corners (bias_headroom_all, DR-25).
+* startup_live misses at the corners where the trim winds up in the supply ramp.
+
+With the re-sized chain, 110 uA of light lifts VCCR by about 40 mV through the trim, and at
+ss_cold that took the trim source XMTR 18.7 mV and the error pair's XMA 1.2 mV out of
+saturation (the locked bias_headroom row, scratch op run of the op deck). The pass device
+went from 4000u to 5000u and the source resistors of XMV and XMTR from 50 um to 20 um,
+with C_T from 8 pF to 11.6 pF so the trim's corner stays where it was. The op bench at
+ss_cold then gave 55.0 mV of headroom (``signoff sim signoff/chapip.toml op --corner
+ss_cold``, schematic bias, extracted core).
+
+Version 3
+---------
+
+A third version was planned so that nothing held through power-down is relied on: every
+control node driven from a live reference, a VB1 replica at twice Q1's current, a VCCR
+feed with an npn shunt, a trim that acquires in a window opened once the chain is alive,
+and VCCS kept below 1.3 V until QB conducts. The plan's review found DR-27 to DR-33
+(``doc/design_review.rst``). Its first cut did not reach a working cell: the operating point
+converged at tt and ff_hot only, the fast trim left QB 8.8% high, the VCCS precharge
+reached only 0.57 V at ss_cold, and the power-down current was 64 uA at ff_hot. It is not
+in ``cells/bias.sp``. The notes ``doc/failures/bias-v3-*.rst`` record what was tried.
