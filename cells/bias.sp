@@ -118,15 +118,14 @@ XMB DR FB TS VSS sg13_hv_nmos w=125u l=1u ng=12
 XML1 DR DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
 XML2 GA DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
 
-* pass device, 8 mA within 0.2 V at ss_cold; 5000u keeps it and the error pair in saturation
-* at ss_cold with 110 uA of light, where the trim lifts VCCR by about 40 mV
+* pass device, 8 mA within 0.2 V at ss_cold
 * The switch sits on the drain side and the amplifier is cut off from GP until ENL, so the
 * pass gate keeps its value through power-down and delivers its current the moment PDS
 * falls. The cut-off switch is 60u because a smaller one cost 5 degrees of phase margin.
 * The 10 pF on GP shrinks the step that the railed amplifier output brings at ENL.
 XMCN GA ENL GP VSS sg13_hv_nmos w=60u l=0.45u ng=6
 XMCP GA ENLB GP GA sg13_hv_pmos w=60u l=0.45u ng=6
-XMP PS GP VCC VCC sg13_hv_pmos w=5000u l=0.45u ng=500
+XMP PS GP VCC VCC sg13_hv_pmos w=4000u l=0.45u ng=400
 XCGP GP VCC cap_cmim w=82u l=82u
 XMPS OUT PDS PS VCC sg13_hv_pmos w=6000u l=0.45u ng=600
 
@@ -151,21 +150,19 @@ XMN1 DN DN VSS VSS sg13_hv_nmos w=5u l=2u
 XMN2 TO DN VSS VSS sg13_hv_nmos w=5u l=2u
 
 * held trim
-* C_T (11.6 pF) sits between TRIM and VTH, the gate of a diode that matches XMTR, so a cold start
+* C_T (8 pF) sits between TRIM and VTH, the gate of a diode that matches XMTR, so a cold start
 * begins at mid-range. The transmission gate cuts the amplifier off from power-down until ENL,
 * because in power-down its input devices would drain C_T and during a wake-up it would
-* integrate the settling of the chain. The source resistors of XMV and XMTR are short enough
-* to leave XMTR in saturation at ss_cold with 110 uA of light; C_T grew with XMTR's gm so the
-* loop's corner stays where it was.
+* integrate the settling of the chain.
 XMGN TRIM ENL TO VSS sg13_hv_nmos w=2u l=0.45u
 XMGP TRIM ENLB TO VCC sg13_hv_pmos w=4u l=0.45u
 XMV VTH VTH SV VCC sg13_hv_pmos w=200u l=1u ng=20
-XRSV VCC SV VSS rppd w=10u l=20u
+XRSV VCC SV VSS rppd w=10u l=50u
 XMVS VTH NB VSS VSS sg13_hv_nmos w=18u l=0.5u ng=4
 XMTR TD TRIM ST VCC sg13_hv_pmos w=200u l=1u ng=20
-XRST VCC ST VSS rppd w=10u l=20u
+XRST VCC ST VSS rppd w=10u l=50u
 XMTS REF PDS TD VCC sg13_hv_pmos w=20u l=0.45u
-XCT TRIM VTH cap_cmim w=88u l=88u
+XCT TRIM VTH cap_cmim w=73u l=73u
 
 * power-down
 XMD2 OUT PDS VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4

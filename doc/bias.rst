@@ -178,12 +178,10 @@ figures of the whole run are in the README; the faults behind them are these.
 * startup_live misses at the corners where the trim winds up in the supply ramp.
 
 With the re-sized chain, 110 uA of light lifts VCCR by about 40 mV through the trim, and at
-ss_cold that took the trim source XMTR 18.7 mV and the error pair's XMA 1.2 mV out of
-saturation (the locked bias_headroom row, scratch op run of the op deck). The pass device
-went from 4000u to 5000u and the source resistors of XMV and XMTR from 50 um to 20 um,
-with C_T from 8 pF to 11.6 pF so the trim's corner stays where it was. The op bench at
-ss_cold then gave 55.0 mV of headroom (``signoff sim signoff/chapip.toml op --corner
-ss_cold``, schematic bias, extracted core).
+ss_cold that takes the trim source XMTR 18.7 mV and the error pair's XMA 1.2 mV out of
+saturation, so the locked bias_headroom row now misses (scratch op run of the op deck,
+``doc/failures/bias-headroom-lit.rst``). The changes tried for it broke the operating point
+at other corners and are not in the cell.
 
 Version 3
 ---------
