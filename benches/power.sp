@@ -8,9 +8,6 @@ xload OUT 0 la_load
 
 .control
 set num_threads=1
-* A weak shunt on every node lets the enabled operating point converge at ff_hot, where the
-* first Newton step sends an HBT's self-heating to NaN; 1e10 Ohm moves no figure here.
-option rshunt=1e10
 option noinit
 save v(VCC) i(vidd)
 let power_w = 1e99

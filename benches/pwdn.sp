@@ -9,9 +9,6 @@ xload OUT 0 la_load
 
 .control
 set num_threads=1
-* A weak shunt on every node lets the power-down operating point converge at ss_hot with a
-* node that only leakage holds. It adds at most about 0.05 uA to idd_ua.
-option rshunt=1e10
 option noinit
 * the power-down operating point needs more iterations at ss_cold
 option itl1=2000 itl6=2000

@@ -12,9 +12,6 @@ Rport port OUT 50
 
 .control
 set num_threads=1
-* A weak shunt on every node lets the enabled operating point converge at ff_hot, where the
-* first Newton step sends an HBT's self-heating to NaN; 1e10 Ohm moves no figure here.
-option rshunt=1e10
 save v(OUT)
 let s22_peak = 1e99
 

@@ -9,10 +9,6 @@ xload OUT 0 la_load
 
 .control
 set num_threads=1
-* A weak shunt on every node lets the enabled operating point converge at ff_hot, where the
-* first Newton step sends an HBT's self-heating to NaN. In the power-down operating point it
-* also pulls a node that only leakage holds towards VSS, where leakage is below 0.1 nA.
-option rshunt=1e10
 option noinit
 save i(vidd) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 
