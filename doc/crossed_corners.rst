@@ -9,20 +9,20 @@ sweeps/crossed.toml ac stab pwdn --samples 0``), on 2026-12-20, with the cells a
 now: bias version 2, the chain of ``doc/chain.rst``, all schematic (no layout, and the core's
 wiring left out). ac prints each figure at 0, 60 and 110 uA; the table gives the range.
 
-======================= =============== =========== =========== =========== ========= ========= ===========
-Corner                  zt dBOhm        bw GHz      peaking dB  flat_db     stab pm   stab gm   pwdn idd uA
-======================= =============== =========== =========== =========== ========= ========= ===========
-ff, bcs, 0 C, 1.425 V   54.03 to 54.73  39.0, 39.4  **2.14 to    1.14, 1.16  72.5      26.4      0.010
-                                                    2.22**
-ss, wcs, 85 C, 1.575 V  no op           no op       no op       no op       no op     no op     0.024
-ss, bcs, 0 C, 1.425 V   **49.75** to    32.9, 33.3  0.91, 0.96  1.78, 1.83  70.4      25.1      0.010
-                        50.40
-ff, wcs, 85 C, 1.575 V  no op           no op       no op       no op       no op     no op     no op
-tt, wcs, 85 C, 1.425 V  53.76 to 54.41  24.4, 24.8  0.17        1.57, 1.70  73.1      26.7      0.044
-tt, bcs, 0 C, 1.575 V   52.54 to 53.13  35.9, 36.2  1.51, 1.57  1.41, 1.43  68.8      24.6      0.011
-sf, 27 C, 1.5 V         53.32 to 53.97  30.8, 31.2  0.26, 0.31  1.51, 1.52  69.1      24.6      0.012
-fs, 27 C, 1.5 V         no op           no op       no op       no op       69.4      25.3      0.011
-======================= =============== =========== =========== =========== ========= ========= ===========
+======================= ============== ========== ============ =========== ======= ======= ===========
+Corner                  zt dBOhm       bw GHz     peaking dB   flat_db     pm deg  gm dB   pwdn idd uA
+======================= ============== ========== ============ =========== ======= ======= ===========
+ff, bcs, 0 C, 1.425 V   54.03 - 54.73  39.0, 39.4 2.14 - 2.22  1.14, 1.16  72.5    26.4    0.010
+ss, wcs, 85 C, 1.575 V  no op          no op      no op        no op       no op   no op   0.024
+ss, bcs, 0 C, 1.425 V   49.75 - 50.40  32.9, 33.3 0.91, 0.96   1.78, 1.83  70.4    25.1    0.010
+ff, wcs, 85 C, 1.575 V  no op          no op      no op        no op       no op   no op   no op
+tt, wcs, 85 C, 1.425 V  53.76 - 54.41  24.4, 24.8 0.17         1.57, 1.70  73.1    26.7    0.044
+tt, bcs, 0 C, 1.575 V   52.54 - 53.13  35.9, 36.2 1.51, 1.57   1.41, 1.43  68.8    24.6    0.011
+sf, 27 C, 1.5 V         53.32 - 53.97  30.8, 31.2 0.26, 0.31   1.51, 1.52  69.1    24.6    0.012
+fs, 27 C, 1.5 V         no op          no op      no op        no op       69.4    25.3    0.011
+======================= ============== ========== ============ =========== ======= ======= ===========
+
+bw and flat_db give the lowest and highest of the three lights, pm and gm the worst loop.
 
 Every power-down base stayed below 28.4 mV where the bench ran (limit 50 mV).
 
