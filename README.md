@@ -23,50 +23,69 @@ at the worst corner after extraction.
 
 ## Results
 
-The figures below come from one `signoff run signoff/chapip.toml` on 2026-12-19, on the
-schematic at the four corners of the specification (tt: 1.5 V, 27 C; ss_cold: 1.425 V,
-0 C; ss_hot: 1.425 V, 85 C; ff_hot: 1.575 V, 85 C), and the mismatch rows from its ten
-fixed-seed samples at tt.
+The figures below come from one `make signoff` on 2026-12-20 (`signoff run
+signoff/chapip.toml` and `signoff run signoff/core.toml`), at the four corners of the
+specification (tt: 1.5 V, 27 C; ss_cold: 1.425 V, 0 C; ss_hot: 1.425 V, 85 C; ff_hot:
+1.575 V, 85 C). The core (input stage and gain stage A) is drawn by `make core` and
+simulated from its extracted netlist; gain stage B, the follower and the bias are
+schematic. Every bench runs at 0, 60 and 110 uA of average photocurrent where it has light,
+and the wake bench from four power-down cases (doc/benches.rst). The mismatch rows use ten
+fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt reads about
+0.4 dB high and their bandwidth about 1 GHz low.
 
-| Row | Limit | tt | Worst, and where | Status |
-|---|---|---|---|---|
-| Midband transimpedance | at least 50 dBOhm | 54.45 | 50.23, ss_hot | met on the schematic |
-| -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 27.3 | 17.28, ss_cold | met on the schematic |
-| Gain peaking | at most 2 dB | 0.16 | 1.51, ff_hot | met on the schematic |
-| Input noise density | at most 40 pA/rtHz | 24.1 | 29.4, ff_hot | met on the schematic |
-| Supply power (tt only) | at most 60 mW | 33.7 | | met on the schematic |
-| Power-down current (ff_hot only) | at most 10 uA | | 0.108, ff_hot | met on the schematic |
-| Wake-up | at most 100 ns | 52.1 | 68.5, ss_cold | met on the schematic |
-| Largest HBT Vce at 1.575 V | at most 1.3 V | 1.231 | 1.277, ss_cold | met on the schematic |
-| Highest HBT base in power-down | at most 50 mV | 0.0002 | 0.016, ss_hot | met on the schematic |
-| Bias headroom (ss_cold only) | at least 0 mV | | 41.8, ss_cold | met on the schematic |
-| Eye height, PRBS7 at 25 Gb/s, 100 uApp, tt | at least 25 mV | 52.4 | | met on the schematic |
-| Eye height, every corner | at least 20 mV | 52.4 | 29.2, ss_hot | met on the schematic |
-| Loop phase margin, every loop | at least 45 deg | 67.4 | 67.4, tt | met on the schematic |
-| Loop gain margin, every loop | at least 10 dB | 24.1 | 24.1, tt | met on the schematic |
-| Start-up current ratio | 0.98 to 1.02 | 1.001 | 0.998, ss_hot | met on the schematic |
-| Transimpedance over mismatch | at least 50 dBOhm | 54.50 to 56.37 | | met on the schematic |
-| Bandwidth over mismatch | at least 17 GHz | 23.1 to 28.1 | | met on the schematic |
-| Peaking over mismatch | at most 2 dB | 0.157 to 0.165 | | met on the schematic |
-| Model bandwidth error | at most 10% | | | not built yet (pending) |
-| S22 up to 15 GHz (stretch) | at most -10 dB | -19.4 | -16.1, ss_hot | met on the schematic |
-| Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 10.0 | 12.7, ff_hot | missed on the schematic |
-| Low corner of the VCCR trim loop (own row) | at most 100 kHz | 54.2 | 83.2, ff_hot | met on the schematic |
-| Stage currents back after start-up (own row) | at most 2% | 0.78 | 2.83, ss_hot | missed on the schematic (pending) |
-| Stage currents back after wake-up (own row) | at most 2% | 0.93 | 1.90, ss_cold | met on the schematic |
+| Row | Limit | tt | Worst, and where | Source | Status |
+|---|---|---|---|---|---|
+| Midband transimpedance | at least 50 dBOhm | 53.26 to 53.92 | 51.77, ss_hot | extracted core | met where measured; no figure at ff_hot |
+| -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 28.92 to 29.29 | 19.57, ss_hot, 110 uA | extracted core | met where measured; no figure at ff_hot |
+| Gain peaking | at most 2 dB | 0.15 | 0.21, ss_hot | extracted core | met where measured; no figure at ff_hot |
+| Input noise density | at most 40 pA/rtHz | 27.1 to 27.4 | 29.5, ss_hot | extracted core | met where measured; no figure at ff_hot |
+| Supply power (tt only) | at most 60 mW | 34.1 | | extracted core | met |
+| Power-down current (ff_hot only) | at most 10 uA | | 0.114, ff_hot | extracted core | met |
+| Wake-up, four cases | at most 100 ns | 47.7 after 500 ns | 1000 (never settled), every corner, unbounded and light-change cases | extracted core | missed |
+| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | | 1.61, ff_hot, during wake-up | extracted core | missed; no figure at ss_cold |
+| Highest HBT base in power-down | at most 50 mV | 22.2 | 31.4, ss_hot, 110 uA | extracted core | met |
+| Bias headroom (ss_cold only) | at least 0 mV | | 38.9, ss_cold | extracted core | met |
+| Eye height, PRBS7, 100 uApp, tt | at least 25 mV | 46.2 to 47.7 | | extracted core | met |
+| Eye height, every corner | at least 20 mV | 46.2 | 37.4, ss_hot | extracted core | met where measured; no figure at ff_hot |
+| Loop phase margin | at least 45 deg | 69.2 | 68.6, ss_cold | extracted core | met |
+| Loop gain margin | at least 10 dB | 24.9 | 24.7, ss_cold | extracted core | met |
+| Start-up current ratio | 0.98 to 1.02 | 1.001 | 0.976, ss_cold, 110 uA | extracted core | missed; no figure at tt lit |
+| Transimpedance over mismatch (tt) | at least 50 dBOhm | 52.44 to 55.06 | | extracted core | met |
+| Bandwidth over mismatch (tt) | at least 17 GHz | 26.95 to 30.26 | | extracted core | met |
+| Peaking over mismatch (tt) | at most 2 dB | 0.15 to 0.20 | | extracted core | met |
+| Model bandwidth error | at most 10% | | | | not built yet |
+| Drawn core: bandwidth (core.toml) | at least 17 GHz | 28.92 to 29.29 | 19.57, ss_hot | extracted core | met where measured; no figure at ff_hot |
+| S22 to 15 GHz (stretch) | at most -10 dB | | | extracted core | no figure at ff_hot |
+| Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 12.5 | | extracted core | missed |
+| Trim corner (own row) | at most 100 kHz | 65.6 | | extracted core | met where measured; no figure at ff_hot |
+| Stage currents after start-up (own row) | at most 2% | 0.94 | 24.9, ss_cold, lit | extracted core | missed |
+| Stage currents after wake-up (own row) | at most 2% | 0.89 after 500 ns | 220, ss_cold, unbounded case | extracted core | missed |
+| Flatness 1 MHz to 0.5 GHz (own row) | at most 1 dB | 1.52 | 1.96, ss_hot | extracted core | missed |
+| Bias headroom, every corner (own row) | at least 0 mV | 53.1 | -48.6, ff_hot | extracted core | missed |
+| Bandwidth over mismatch, slow corners (own row) | at least 17 GHz | | 17.45, ss_hot | extracted core | met |
+| Transimpedance over mismatch, slow corners (own row) | at least 50 dBOhm | | 51.04, ss_hot | extracted core | met |
 
-The two rows with the least margin are the transimpedance at ss_hot and the bandwidth at
-ss_cold. The last three rows are the project's own. The trim corner keeps the VCCR trim,
-which senses stage B, from cancelling the data. The other two fail a bias that does not come
-back to the operating point that the AC and eye runs start from.
+Drawn core (`signoff run signoff/core.toml`): DRC clean, LVS match, extraction with 66 fF
+of wiring, and the planted layout fault caught by LVS (doc/layout.rst).
 
-Every figure above is from the schematic: the cells of `cells/` with estimated wire loads,
-on the kit's models, with no layout drawn yet. What is not met stands in `signoff/pending`
-with its best figure and its reason, and is being worked on. The design notes are in
-`doc/`: `chain.rst` for the signal chain, `bias.rst` for the bias, `benches.rst` for the
-benches and their figures, `tables.rst` for the device tables, `design_review.rst` for the
-review of the plan, and `failures/` for each design failure met so far, with its cause and
-fix.
+The chain now meets its gain and bandwidth rows over the corners and under mismatch with the
+extracted core, but the run is far from signed off. The version 2 bias holds its feed gate,
+pass gate and trim on capacitors, so a wake-up after a long power-down or a light change
+during power-down does not return to the operating point, and QB's Vce passes 1.3 V during
+wake-up. Its replacement (version 3, doc/bias.rst) was planned and reviewed but does not work
+yet. At ff_hot the operating point of the whole chip does not converge between about 50 and
+100 uA of light (doc/failures/core-ff-hot-op.rst), so every row that needs the 60 uA case
+has no figure there. `signoff/pending` lists every open row with its best figure and reason,
+and CI prints it.
+
+### Input range and overload
+
+The stated input range is 0 to 110 uA of average photocurrent with 100 uApp of signal. The
+overload limit is not yet narrowed down: the eye stays open to 1 mApp, but the chain's Vce
+passes 1.3 V at 1.575 V between 100 and 300 uApp (1.425 V at 300 uApp at tt), so signals
+above about 100 uApp run an HBT beyond the specification's Vce limit. With 100 uApp the chip
+keeps an open eye and its Vce up to at least 200 uA of average photocurrent (doc/overload.rst,
+schematic, `make overload`). Crossed corners are in doc/crossed_corners.rst.
 
 ## Running it
 
@@ -77,6 +96,8 @@ The kit comes from `PDK_ROOT` (default `/opt/pdk`); the Makefile sets `PDK=ihp-s
 | `make bench CORNER=tt` | every bench at one corner (`tt`, `ss_cold`, `ss_hot`, `ff_hot`, or `typical`, `slow`, `fast`) |
 | `make test` | the pytest tests, then `signoff run` on every configuration in `signoff/` |
 | `make tables` | npn13G2 and sg13_hv tables that size the cells |
+| `make crossed` | each block's shortest bench at the crossed corners (outside CI) |
+| `make overload` | eye and Vce at large signals and averages (outside CI) |
 | `make core` | the drawn core, `build/core.gds` (`doc/layout.rst`); `make core-picture` redraws `doc/core_layout.png` |
 
 `make model`, `make eye-long` and `make datasheet` are not built yet and fail with a pointer
@@ -100,5 +121,6 @@ has both.
 | `tables/` | `make tables` and its CSV tables |
 | `layout/` | `core.py`, the drawing of the core |
 | `signoff/` | `chapip.toml`, `core.toml` (the drawn core), the copied limits and `pending` |
+| `sweeps/` | `crossed.toml` and `overload.toml`, the configurations of `make crossed` and `make overload` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `faults/` (planted-fault patches) |
 | `doc/` | design notes, the review table and notes on each design failure |
