@@ -450,10 +450,31 @@ def device_geometry(path, instance):
 
 @pytest.mark.parametrize("cell, instance, replica", [
     ("tia_in.sp", "XRE1", "xref_re1"),
-    ("gain_stage.sp", "XRE", "xref_re"),
     ("out_ef.sp", "XRPD", "xref_pulldown"),
     ("out_ef.sp", "XRBT", "xref_backterm"),
 ])
 def test_stage_current_replicas_follow_the_cells(cell, instance, replica):
     harness = ROOT / "benches" / "harness.sp"
     assert device_geometry(harness, replica) == device_geometry(ROOT / "cells" / cell, instance)
+
+
+def instance_parameter(path, instance, name):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance.lower():
+            for field in fields:
+                if field.lower().startswith(name + "="):
+                    return field.split("=", 1)[1].lower()
+    raise AssertionError(f"{name} of {instance} not found in {path}")
+
+
+@pytest.mark.parametrize("top, instance, replica", [
+    ("core.sp", "Xga", "xref_rea"),
+    ("chapip.sp", "Xgb", "xref_reb"),
+])
+def test_gain_stage_replicas_follow_their_instances(top, instance, replica):
+    # Re of gain_stage is a 1 um rppd strip whose width comes from the instance
+    model, sizes = device_geometry(ROOT / "cells" / "gain_stage.sp", "XRE")
+    width = instance_parameter(ROOT / "cells" / top, instance, "wre")
+    cell = (model, sorted(size.replace("{wre}", width) for size in sizes))
+    assert device_geometry(ROOT / "benches" / "harness.sp", replica) == cell
