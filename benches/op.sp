@@ -22,13 +22,13 @@ option noinit
 * chain: Q1, QA, QB, QF (its collector behind the 20 Ohm resistor)
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 xdut.xef.c )
 set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
-* bias: core Q1 and QN, the Q1 replicas QR1 to QR4, QD, QDH
+* bias: core Q1 and QN, the Q1 replicas QR1 to QR3, QD, QDH
 set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 )
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er )
 set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.rd xdut.xbias.xreg.dh )
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xreg.dref )
 
-* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR4,
+* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR3,
 * QD, QDH) have no Vbc and are left out.
 set bias_hbt_collectors = ( xdut.xbias.pg )
 set bias_hbt_bases = ( xdut.xbias.xcore.vbe )

@@ -54,8 +54,7 @@ Ip_trim 0 sense DC 0 AC 0
 .control
 set num_threads=1
 * rshunt because the operating point of this two-chip deck came out as NaN at tt without it
-* (and failed at ss_cold with gmin raised instead); 1 pA per volt
-* moves no figure here.
+* (and failed at ss_cold with gmin raised instead); 1 pA per volt moves no figure here.
 option rshunt=1e12
 save vccr sense i(vp_reg) i(vp_trim)
 
