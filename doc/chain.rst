@@ -43,12 +43,12 @@ so more instances give a smaller Vbe error. The sizes come from the ``make table
      - six Nx 1
      - 3.3 mA
      - Re 20 Ohm, its top is SENSE for the VCCR trim
-     - Rd1 166 Ohm and Rd2 of the follower 166 Ohm, on VCCS
+     - Rd1 130 Ohm and Rd2 of the follower 505 Ohm, on VCCS
    * - follower, QF
      - four Nx 2
-     - 5.6 mA
-     - 150 Ohm pull-down and the 50 Ohm back-termination
-     - 20 Ohm to VCC
+     - 3.2 mA
+     - 1.2 kOhm pull-down and the 50 Ohm back-termination
+     - 36 Ohm to VCC
 
 Each Nx 1 instance has 28.5 Ohm of internal emitter resistance, so the six instances of a
 stage add 4.75 Ohm to its emitter resistor. Q1's six Nx 1 instances have the emitter area
@@ -248,21 +248,26 @@ Ls1 and Ld1).
      - Ls1
      - Ld2
    * - input (L_T, L_in)
-     - 0.70
-     - 0.40
+     - 0.28
+     - 0.31
      -
    * - X1
-     - 0.65
-     - 0.26
-     - 1.58
+     - 0.22
+     - 0.60
+     - 1.33
    * - X2
-     - 0.42
-     - 1.18
-     - 0.30
+     - 0.14
+     - 1.85
+     - 0.10
    * - X3
-     - 0.51
-     - 0.29
-     - 0.26
+     - 0.63
+     - 2.00
+     - 0.33
+
+The table holds the refit for the crossed corners, with X3's loads split into 130 and
+505 Ohm and the follower's pull-down at 1.2 kOhm (``doc/crossed_corners.rst``). X3's
+fractions still refer to the start values of two 166 Ohm loads. The figures under Results
+and the paragraphs below come from the earlier fit, which is described here.
 
 The fast corner sets the coils. With the fitted set ff_hot peaks by 1.44 dB while ss_cold
 and ss_hot peak by 0.2 dB, and every step of 12% or more on any single coil either cost
