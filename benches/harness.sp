@@ -21,6 +21,10 @@ Rsource pd IN 20
 * device under test
 xdut IN OUT PWDN VCC 0 chapip
 
+* The drawn core's HBTs (X9 to X20 of the extracted netlist) get the same thermal start as
+* the cells give their own; in a schematic run these nodes do not exist and ngspice ignores them.
+.nodeset v(xdut.xcore.x9.t)=0 v(xdut.xcore.x10.t)=0 v(xdut.xcore.x11.t)=0 v(xdut.xcore.x12.t)=0 v(xdut.xcore.x13.t)=0 v(xdut.xcore.x14.t)=0 v(xdut.xcore.x15.t)=0 v(xdut.xcore.x16.t)=0 v(xdut.xcore.x17.t)=0 v(xdut.xcore.x18.t)=0 v(xdut.xcore.x19.t)=0 v(xdut.xcore.x20.t)=0
+
 * load model of the limiting-amplifier input
 * Placed by each bench as xload OUT 0 la_load, except where the output port replaces it.
 .subckt la_load P N
@@ -39,7 +43,7 @@ xref_rea ref_rea 0 0 rppd w=25.4u l=1u b=0
 Iref_reb 0 ref_reb 1m
 xref_reb ref_reb 0 0 rppd w=16.5u l=1u b=0
 Iref_pulldown 0 ref_pulldown 1m
-xref_pulldown ref_pulldown 0 0 rppd w=3u l=1.46u b=0
+xref_pulldown ref_pulldown 0 0 rppd w=1u l=4.35u b=0
 Iref_backterm 0 ref_backterm 1m
 xref_backterm ref_backterm 0 0 rppd w=6u l=0.88u b=0
 Bi_q1 i_q1 0 V=v(xdut.xcore.e1)/v(ref_re1)

@@ -15,6 +15,8 @@ Vzero zero 0 0
 
 .control
 set num_threads=1
+* gmin back at its default here, because with 1e-10 the ss_cold runs lost an operating point
+option gmin=1e-12
 option noinit
 
 * device lists

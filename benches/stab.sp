@@ -6,8 +6,9 @@ Chapip stab bench: loop gain of every negative-feedback loop in the bias, Tian p
 Ipd 0 pd DC 0
 xload OUT 0 la_load
 
-* The harness's own chip stays idle on its own nodes. The loops are broken in a copy of the
-* top level below, which follows cells/chapip.sp with the bias split into its blocks.
+* The harness's own chip is held in power-down. The loops are broken in a copy of the top
+* level below, which follows cells/chapip.sp with the bias split into its blocks
+* (tests/test_figures.py checks that it does).
 .subckt stab_top IN OUT PWDN VCC VSS vccr vccr_fb sense sense_in
 
 XCTRL PWDN en ens pds enl enlb VCC VSS bias_ctrl
@@ -16,19 +17,21 @@ XVB1 pds enl enlb pg2 vb1 VCC VSS bias_vb1
 XREG pds enl enlb pg2 nb sense_in vccr vccr_fb VCC VSS bias_reg
 XHDR pds vccs VCC VSS bias_header
 
-XLT lt vb1 VSS coil L=0.166n
-XLIN IN b1 VSS coil L=0.078n
+XLT lt vb1 VSS coil L=0.0456n
+XLIN IN b1 VSS coil L=0.0537n
 Xcore IN b1 lt x1 lc1 ba lba x2 lca VSS core
-XLD1_1 lc1 vccr VSS coil L=0.21n
-XLS1_1 x1 ba VSS coil L=0.043n
-XLD2_1 lba vccr VSS coil L=0.623n
-XLD1_2 lca vccr VSS coil L=0.216n
-XLS1_2 x2 bb VSS coil L=0.551n
-XLD2_2 lbb vccr VSS coil L=0.485n
-Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=0.98u lrd1=0.84u
-XLD1_3 lcb vccs VSS coil L=0.266n
-XLS1_3 x3 bf VSS coil L=0.078n
-XLD2_3 lbf vccs VSS coil L=1.05n
+XLD1_1 lc1 vccr VSS coil L=0.0738n
+XLS1_1 x1 ba VSS coil L=0.2126n
+XLD2_1 lba vccr VSS coil L=0.8232n
+XLD1_2 lca vccr VSS coil L=0.0936n
+XLS1_2 x2 bb VSS coil L=1.295n
+XLD2_2 lbb vccr VSS coil L=0.1269n
+Xgb bb lbb x3 lcb sense VSS gain_stage lrd2=1.42u wrd2=3u lrd1=1.327u wrd1=3.2u wre=16.5u
+Cw_bb bb VSS 3f
+Cw_x3 x3 VSS 4f
+XLD1_3 lcb vccs VSS coil L=0.4593n
+XLS1_3 x3 bf VSS coil L=1.643n
+XLD2_3 lbf vccs VSS coil L=0.4574n
 Xef bf lbf OUT VCC VSS out_ef
 XCD1 VCC VSS cap_cmim w=90u l=90u
 XCD2 VCC VSS cap_cmim w=90u l=90u
@@ -43,7 +46,10 @@ Cpd_s pd_s 0 80f
 Rpd_s pd_s 0 1meg
 Rsource_s pd_s in_s 20
 xload_s out_s 0 la_load
-xstab in_s out_s PWDN vcc_s 0 vccr vccr_fb sense sense_in stab_top
+Vpwdn_s pwdn_s_drive 0 0
+Rpwdn_s pwdn_s_drive pwdn_s 1k
+xstab in_s out_s pwdn_s vcc_s 0 vccr vccr_fb sense sense_in stab_top
+.nodeset v(xstab.xcore.x9.t)=0 v(xstab.xcore.x10.t)=0 v(xstab.xcore.x11.t)=0 v(xstab.xcore.x12.t)=0 v(xstab.xcore.x13.t)=0 v(xstab.xcore.x14.t)=0 v(xstab.xcore.x15.t)=0 v(xstab.xcore.x16.t)=0 v(xstab.xcore.x17.t)=0 v(xstab.xcore.x18.t)=0 v(xstab.xcore.x19.t)=0 v(xstab.xcore.x20.t)=0
 
 * probes: a 0 V source from the driven node to the loop input, and a current into the driven node
 Vp_reg vccr vccr_fb DC 0 AC 0
@@ -57,6 +63,11 @@ set num_threads=1
 * (and failed at ss_cold with gmin raised instead); 1 pA per volt moves no figure here.
 option rshunt=1e12
 save vccr sense i(vp_reg) i(vp_trim)
+
+* harness chip in power-down, so the operating point holds one live chip
+let vdd_now = @vsupply[dc]
+set vdd_value = "$&vdd_now"
+alter @vpwdn[pwl] = [ 0 $vdd_value 1 $vdd_value ]
 
 * loops in order: VCCR fast, VCCR trim
 set loops = ( reg trim )

@@ -157,10 +157,12 @@ XMN2 TO DN VSS VSS sg13_hv_nmos w=5u l=2u
 XMGN TRIM ENL TO VSS sg13_hv_nmos w=2u l=0.45u
 XMGP TRIM ENLB TO VCC sg13_hv_pmos w=4u l=0.45u
 XMV VTH VTH SV VCC sg13_hv_pmos w=200u l=1u ng=20
-XRSV VCC SV VSS rppd w=10u l=50u
+XRSV VCC SV VSS rppd w=10u l=65u
 XMVS VTH NB VSS VSS sg13_hv_nmos w=18u l=0.5u ng=4
+* The 1.7 kOhm source resistors of XMTR and XMV keep TRIM below the amplifier's 0.85 V limit
+* at 1.575 V. With 1.3 kOhm the trim ran out of range at ff_hot.
 XMTR TD TRIM ST VCC sg13_hv_pmos w=200u l=1u ng=20
-XRST VCC ST VSS rppd w=10u l=50u
+XRST VCC ST VSS rppd w=10u l=65u
 XMTS REF PDS TD VCC sg13_hv_pmos w=20u l=0.45u
 XCT TRIM VTH cap_cmim w=73u l=73u
 

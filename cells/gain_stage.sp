@@ -24,4 +24,7 @@ XRE E VSS VSS rppd w={wre} l=1u b=0
 
 * Rd1 of the collector node, to this stage's rail through Ld1
 XRD1 C LC VSS rppd w={wrd1} l={lrd1} b=0
+
+* thermal nodes start at ambient, see doc/failures/core-ff-hot-op.rst
+.nodeset v(xqa.t)=0 v(xqb.t)=0 v(xqc.t)=0 v(xqd.t)=0 v(xqe.t)=0 v(xqf.t)=0
 .ends gain_stage

@@ -25,4 +25,7 @@ XRBT e OUT VSS rppd w=6u l=0.88u b=0
 * wire load estimates
 Cw_e e VSS 5f
 Cw_b B VSS 3f
+
+* thermal nodes start at ambient, see doc/failures/core-ff-hot-op.rst
+.nodeset v(xqa.t)=0 v(xqb.t)=0 v(xqc.t)=0 v(xqd.t)=0
 .ends out_ef

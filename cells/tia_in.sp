@@ -22,4 +22,7 @@ XRE1 E VSS VSS rppd w=66u l=1u b=0
 
 * Rd1 of X1, 100 Ohm; with Rd2 in stage A the load is 50 Ohm, 250 mV at 5 mA
 XRD1 C1 LC1 VSS rppd w=4u l=1.27u b=0
+
+* thermal nodes start at ambient, see doc/failures/core-ff-hot-op.rst
+.nodeset v(xq1a.t)=0 v(xq1b.t)=0 v(xq1c.t)=0 v(xq1d.t)=0 v(xq1e.t)=0 v(xq1f.t)=0
 .ends tia_in

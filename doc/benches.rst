@@ -164,3 +164,15 @@ height_mv           51.6
 width_ps            39.8
 t_ns                none       refused, no power-down happened
 =================== ========== =====================================================
+
+Operating points
+----------------
+
+ngspice starts every operating point from scratch, the one inside an ac, noise or stab run
+too, and the kit's HBT self-heating makes that search fragile (``doc/failures/core-ff-hot-op.rst``).
+The chain's cells give their HBTs' thermal nodes a nodeset at ambient, and ``harness.sp``
+and ``stab.sp`` do the same for the extracted core's X9 to X20. A nodeset only seeds the
+first iterations. The op bench runs with gmin at its default of 1e-12, the others with the
+1e-10 of ``signoff/chapip.toml``. The stab bench holds the harness's own chip in power-down
+and breaks its loops in a copy of the top level, which a test keeps equal to
+``cells/chapip.sp``.

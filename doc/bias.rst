@@ -60,9 +60,9 @@ the large mirrors. NB and every mirror on it use l=0.5u, which keeps their gate 
 VB1 driver
 ----------
 
-Four npn13G2 Nx=2 units, diode connected, with a copy of Re1 (rsil 10u/5u), carry 5 mA at tt
-from a 5850u/0.5u PMOS feed. Q1 has the same sizes and sees VB1 through R_T, so it mirrors
-the feed. There is no loop. VB1 is resistive, about 15.5 Ohm up to 1 MHz, and the 150 pF takes
+Three npn13G2 Nx=2 instances, diode connected, with a copy of Re1 (rppd 66u/1u), carry 5 mA
+at tt from a 5850u/0.5u PMOS feed. Their emitter area equals that of Q1's six Nx=1 instances,
+and Q1 sees VB1 through R_T, so it mirrors the feed. There is no loop. VB1 is resistive, about 15.5 Ohm up to 1 MHz, and the 150 pF takes
 over above 10 MHz, so the rail has no peak. The photocurrent flows into the replica and
 lifts VB1 by 15.5 Ohm times its value, 1.7 mV at 110 uA.
 
@@ -84,7 +84,10 @@ REF is a diode plus 80 uA in 3 kOhm plus the trim current, with 0.35 pF. With no
 it sits above the dead state of the chain.
 
 The trim compares SENSE (the top of stage B's emitter resistor) with 50 uA in 60 times that
-resistor (DREF) through a degenerated PMOS pair and charges C_T (8 pF) between TRIM and VTH. A
+resistor (DREF) through a degenerated PMOS pair and charges C_T (8 pF) between TRIM and VTH. The
+trim source XMTR and the VTH diode XMV each have 1.7 kOhm of rppd in their sources. The
+amplifier's output cannot rise above about 0.85 V, and with 1.3 kOhm the trim ran out of
+range at ff_hot (``doc/failures/bias-trim-range.rst``). A
 transmission gate on ENL cuts the amplifier off from C_T in power-down and during the first
 80 to 95 ns of a wake-up.
 
@@ -96,69 +99,12 @@ at the lower drain voltage (QB within 1% of the previous value at every corner).
 Results
 -------
 
-All figures are from the schematic, each run with ``signoff sim signoff/chapip.toml BENCH
---corner C --samples 0`` from the project root, one bench and one corner a run, with the cell as
-it is now (the DREF diode included). XMD6, the power-down pull-down of the diode's node DH,
-was added after these runs, when the pwdn bench first listed that base; its figures with it
-are in ``doc/failures/bias-dh-pulldown.rst``, and the README gives the whole ``signoff run``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - wake t_ns
-     - 52.1
-     - 68.5
-     - 56.9
-     - 37.2
-   * - wake live_err_pct
-     - 0.93
-     - 1.90
-     - 0.22
-     - 0.17
-   * - stab pm_deg, worst loop
-     - 67.4
-     - 67.9
-     - 69.3
-     - 69.0
-   * - stab gm_db, worst loop
-     - 24.1
-     - 24.3
-     - 24.7
-     - 24.9
-   * - startup idd_ratio
-     - 1.001
-     - 1.001
-     - 0.998
-     - 1.002
-   * - startup live_err_pct
-     - 0.78
-     - 1.79
-     - 2.83
-     - 1.91
-   * - ac lf_corner_khz
-     - 54.2
-     - 30.5
-     - 24.1
-     - 83.2
-   * - op bias_headroom_mv
-     - 46.1
-     - 41.8
-     - -65.5
-     - -31.8
-   * - pwdn idd_ua
-     - 0.008
-     - 0.007
-     - 0.020
-     - 0.109
-
-The worst loop at every corner is the fast VCCR loop. The bias_headroom row is judged at
-ss_cold only. At ss_hot and ff_hot the trim source XMTR, the error pair's XMA and the pass
-device XMP run out of saturation.
+The bias rows of the last whole run (``make signoff``, 2026-12-20, core extracted, bias
+schematic) are in the README. In short: stab keeps 70.4 degrees and 25.4 dB at its worst
+loop (ss_cold), the trim corner is 20 to 77 kHz, the power-down current 0.114 uA at ff_hot,
+and the locked bias headroom at ss_cold is 32.3 mV. Start-up returns the supply current
+within 0.4% where it has an operating point. Wake-up takes 32.6 to 66 ns after 500 ns of
+power-down and does not settle in the other three cases.
 
 Open items
 ----------
@@ -173,15 +119,13 @@ figures of the whole run are in the README; the faults behind them are these.
 * During every wake-up QB's Vce and that of the core's QN (collector on PG, which
   power-down pulls to VCC) pass 1.3 V at 1.575 V, about 1.6 V (DR-24, DR-30).
 * VB1's 15 Ohm and the regulator keep the response 1.5 to 2 dB off the midband below
-  0.5 GHz (flatness, DR-22), and the trim's source and the pass device leave saturation at
+  0.5 GHz (flatness, DR-22), and the pass device and the error pair leave saturation at
   the hot corners (bias_headroom_all, DR-25).
 * startup_live misses at the corners where the trim winds up in the supply ramp.
 
-With the re-sized chain, 110 uA of light lifts VCCR by about 40 mV through the trim, and at
-ss_cold that takes the trim source XMTR 18.7 mV and the error pair's XMA 1.2 mV out of
-saturation, so the locked bias_headroom row now misses (scratch op run of the op deck,
-``doc/failures/bias-headroom-lit.rst``). The changes tried for it broke the operating point
-at other corners and are not in the cell.
+With 110 uA of light the trim lifts VCCR by about 40 mV, which took the trim source XMTR out
+of saturation at ss_cold with the earlier chain (``doc/failures/bias-headroom-lit.rst``). With
+the present chain and trim source the locked row is met with 32.3 mV.
 
 Version 3
 ---------
@@ -194,3 +138,24 @@ and VCCS kept below 1.3 V until QB conducts. The plan's review found DR-27 to DR
 converged at tt and ff_hot only, the fast trim left QB 8.8% high, the VCCS precharge
 reached only 0.57 V at ss_cold, and the power-down current was 64 uA at ff_hot. It is not
 in ``cells/bias.sp``. The notes ``doc/failures/bias-v3-*.rst`` record what was tried.
+
+Version 4
+---------
+
+Version 4 was planned as version 2 with its three held nodes driven live: the feed gate from
+its own diode with a boost at enable, the pass gate from the amplifier with a boosted tail,
+and the trim preset to mid-range in power-down and acquired by a fast pair in a window
+after enable. Its review (DR-34 to DR-41 in ``doc/design_review.rst``, with scratch
+operating-point and stability runs on stand-ins of the regulator) showed that it does not
+close: the feed boost upsets the chain for the whole window, so the fast trim learns a
+false state, the fast trim loop and the boosted regulator lack phase margin, and even with
+stable loops a single mid-range preset leaves OUT about 25 mV off at 100 ns at ss_cold.
+Version 4 was not built.
+
+Wake-up within 100 ns from every case therefore stays unmet. The attempts are recorded in
+``doc/failures/bias-wake-time.rst`` (boosted shunt regulators without any hold, 111 to 166
+ns, and the held versions that became version 2), ``doc/failures/bias-v3-*.rst`` (version 3,
+no hold and a trim window, did not reach a working cell) and the review of version 4 above.
+What they share is the chain's DC gain: one mV of VCCR moves OUT by about 4 mV, so the trim
+must be within about 2.5 mV of VCCR 100 ns after enable, from any state, while its corner
+must stay below 100 kHz in operation.

@@ -50,6 +50,12 @@ so more instances give a smaller Vbe error. The sizes come from the ``make table
      - 1.2 kOhm pull-down and the 50 Ohm back-termination
      - 36 Ohm to VCC
 
+The follower's current flows mostly into the load model (50 Ohm to VSS, DC coupled, as the
+next stage's input), and the 1.2 kOhm pull-down alone carries about 0.25 mA. An AC-coupled
+load or an open output leaves QF at that current, so its bandwidth and its drive into a
+capacitive load drop. The sparam bench, which replaces the load by a 50 Ohm port, sees the
+same DC path.
+
 Each Nx 1 instance has 28.5 Ohm of internal emitter resistance, so the six instances of a
 stage add 4.75 Ohm to its emitter resistor. Q1's six Nx 1 instances have the emitter area
 of the VB1 replica's three Nx 2 instances, so the replica still sets Q1's current.

@@ -1,13 +1,17 @@
 Design review
 =============
 
-The plan went through four reviews, each working concrete cases from the requirements and
+The plan went through five reviews, each working concrete cases from the requirements and
 the plan alone. The first (DR-1 to DR-11) came before any design work, and its fixes are in
 the plan. The second (DR-12 to DR-14) worked its cases by hand, without simulation, during
 the first cut. The third (DR-15 to DR-26) read the first cut and ran it outside CI at the
 corners, under mismatch, with added wiring, with light, through long power-downs and in
 overload. The fourth (DR-27 to DR-33) read the changed bias plan of version 3 before it was
-designed, with hand calculations and a few scratch runs. The table keeps each failing case,
+designed, with hand calculations and a few scratch runs. The fifth (DR-34 to DR-41) read the
+version 4 plan (version 2 with its three held nodes driven live, and a wake window with a
+boosted feed, a boosted regulator tail and a fast trim pair), with scratch operating-point and
+stability runs on stand-ins of the changed regulator. It found that the plan does not close,
+so version 4 was not built. The table keeps each failing case,
 how bad it was, what we did, and the bench or run of this project that shows it today. "Bench"
 means the ngspice deck under ``benches/`` that ``signoff run signoff/chapip.toml`` runs at
 every corner of the row.
@@ -261,3 +265,60 @@ every corner of the row.
      - costs the overload goal
      - Not built. make overload states the present limit (doc/overload.rst).
      - make overload
+   * - DR-34
+     - Version 4 plan: the feed boost lasts the whole window. With 5 mA pushed into VB1 at tt,
+       Q1 rises to 9.9 mA, QA falls to 0.27 mA, QB saturates at 12 mA and QF is cut off, so the
+       fast trim drives TRIM towards its clamp (0.69 to 0.01 V).
+     - blocks wakeup, wake_live, vce_max
+     - Not built. The feed boost must end before the trim window opens, and the window must
+       open only once VB1 has settled.
+     - none: version 4 was not built
+   * - DR-35
+     - Version 4 plan: C_T returns to VTH, a degenerated diode node of 3 to 4 kOhm, so above
+       about 6 MHz TRIM is resistive. The fast trim then crosses at 40 to 55 MHz with -17 to
+       -58 degrees of phase margin (scratch ac at tt and ss_cold).
+     - blocks wakeup
+     - Not built. C_T must return to VCC, and the fast crossover must stay below a third of the
+       boosted regulator's bandwidth.
+     - none: version 4 was not built
+   * - DR-36
+     - Version 4 plan: without the 10 pF on GP the regulator keeps 53.5 to 59.8 degrees, and
+       with the 600 uA boost tail only 26.6 to 35.3 degrees (scratch stab runs at tt, ss_cold
+       and ff_hot).
+     - blocks the window, costs loop_pm
+     - Not built. A boost must add slew current only, not transconductance.
+     - none: version 4 was not built
+   * - DR-37
+     - Version 4 plan: from a mid-range preset the trim starts up to 11 uA (33 mV of VCCR) away
+       at ss_cold and ss_hot. With a 28 ns time constant it needs 74 ns to come within 2.5 mV,
+       and the window ends near 88 ns at ss_cold, so OUT is still about 25 mV off at 100 ns.
+     - blocks wakeup at the slow corners
+     - Not built. No budget per corner closes with one mid-range preset and a fast crossover
+       that DR-35 and DR-36 allow.
+     - none: version 4 was not built
+   * - DR-38
+     - Version 4 plan: in a supply ramp with PWDN low no delay is reset, so the window does not
+       run and the trim winds up as in version 2 (DR-29 again).
+     - blocks startup_live
+     - Not built. The window delays need a supply-good reset.
+     - none: version 4 was not built
+   * - DR-39
+     - Version 4 plan: QB (VCCS up before QB conducts), QF (cut off during the feed boost) and
+       the core's QN (collector on PG, pulled to VCC in power-down) pass 1.3 V of Vce during
+       the wake-up.
+     - blocks vce_max
+     - Not built (as DR-30).
+     - none: version 4 was not built
+   * - DR-40
+     - Version 4 plan: it keeps version 2's rails, so flatness (1.5 to 2 dB) and the headroom
+       at the hot corners stay as they are.
+     - blocks flatness, bias_headroom_all
+     - Not built (as DR-25 and DR-31).
+     - none: version 4 was not built
+   * - DR-41
+     - Version 4 plan: a live feed gate without the 2 kOhm filter passes the core's relative
+       current noise (about 1.1e-7 per rtHz) to VB1 as about 5 nV/rtHz at 100 MHz, 30 times the
+       VB1 budget (hand estimate).
+     - costs the VB1 noise budget
+     - Not built. The filter must stay, bypassed only during the window.
+     - none: version 4 was not built

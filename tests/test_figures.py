@@ -478,3 +478,27 @@ def test_gain_stage_replicas_follow_their_instances(top, instance, replica):
     width = instance_parameter(ROOT / "cells" / top, instance, "wre")
     cell = (model, sorted(size.replace("{wre}", width) for size in sizes))
     assert device_geometry(ROOT / "benches" / "harness.sp", replica) == cell
+
+
+# the stab bench's copy of the top level
+
+def chip_lines(text, start, end, skip):
+    body = text[text.index(start):text.index(end)].splitlines()[1:]
+    return [" ".join(line.split()) for line in body
+            if line.strip() and not line.startswith("*") and not line.split()[0].startswith(skip)]
+
+
+def test_stab_copy_follows_the_top_level():
+    chip = chip_lines((ROOT / "cells" / "chapip.sp").read_text(), ".subckt chapip", ".ends chapip", ("Xbias",))
+    copy = chip_lines((ROOT / "benches" / "stab.sp").read_text(), ".subckt stab_top", ".ends stab_top",
+                      ("XCTRL", "XCORE", "XVB1", "XREG", "XHDR"))
+    assert copy == chip
+
+
+def test_stab_copy_check_sees_a_changed_coil():
+    chip = chip_lines((ROOT / "cells" / "chapip.sp").read_text(), ".subckt chapip", ".ends chapip", ("Xbias",))
+    text = (ROOT / "benches" / "stab.sp").read_text()
+    first_coil = next(line for line in text.splitlines() if line.startswith("XLT "))
+    changed = text.replace(first_coil, first_coil.rsplit("=", 1)[0] + "=1n")
+    copy = chip_lines(changed, ".subckt stab_top", ".ends stab_top", ("XCTRL", "XCORE", "XVB1", "XREG", "XHDR"))
+    assert copy != chip

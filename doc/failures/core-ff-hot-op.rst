@@ -24,7 +24,29 @@ What was found, in scratch copies of the ac deck at ff_hot (schematic bias, extr
   source steps, ``optran`` with a supply ramp of 200 ns to 1 us, and a nodeset of every
   chain node at its tt level.
 
-Not fixed. The rows that need the 60 uA case at ff_hot stay in ``signoff/pending`` with this
-reason. The NaN comes from an HBT's self-heating in the first iterations; the next step is
-to find that device (the chain's Nx 1 instances carry the highest current density at
-ff_hot) and give the iterations a bounded start there.
+Found later. The DC sweep also showed that the trim loop was not regulating at ff_hot: its
+amplifier sat at the top of its range (``bias-trim-range.rst``). Forcing TRIM in a scratch
+copy made the operating point converge, and with the trim source's resistors raised to
+1.7 kOhm the nominal ff_hot operating point converges at 0, 60 and 110 uA in the ac, noise
+and eye benches.
+
+What the benches do now. Tried on scratch copies of the failing decks: KLU (it also broke
+tt and slow samples), a nodeset of the core's nodes at their ff_hot values, a 1 MOhm leak on
+TRIM, a 2 MOhm start-up resistor from VCC to the core's VBE, optran with a supply ramp (it
+returned nonsense) or with shorter steps, and self-heating switched off on the bias HBTs only.
+None made every case converge. Every failing run names the core's diode XQ1 in its last,
+transient, attempt. With self-heating switched off on every HBT (selft=0, diagnosis only,
+since it changes the chain's operating point) every case converged, so the search is upset
+by the HBTs' thermal nodes and not by a missing solution.
+
+A nodeset of the thermal nodes at 0 (ambient) is the one aid that helped broadly: the
+chain's cells (``tia_in``, ``gain_stage``, ``out_ef``) carry it for their own HBTs, and
+``benches/harness.sp`` and ``benches/stab.sp`` give it to the extracted core's X9 to X20. In
+the bias cell it made the power-down operating point fail at ss_cold, so the bias has none.
+The op bench runs with gmin at its default of 1e-12, because with 1e-10 one of its ss_cold
+runs lost its operating point. A nodeset only seeds the first iterations, so none of this
+moves a figure.
+
+Still open. The result stays sensitive: small changes of the bias or of the options move
+which bench, corner and mismatch sample fails. ``signoff/pending`` lists what the last whole
+run could not measure.

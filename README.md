@@ -35,57 +35,57 @@ fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt read
 
 | Row | Limit | tt | Worst, and where | Source | Status |
 |---|---|---|---|---|---|
-| Midband transimpedance | at least 50 dBOhm | 53.26 to 53.92 | 51.77, ss_hot | extracted core | met where measured; no figure at ff_hot |
-| -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 28.92 to 29.29 | 19.57, ss_hot, 110 uA | extracted core | met where measured; no figure at ff_hot |
-| Gain peaking | at most 2 dB | 0.15 | 0.21, ss_hot | extracted core | met where measured; no figure at ff_hot |
-| Input noise density | at most 40 pA/rtHz | 27.1 to 27.4 | 29.5, ss_hot | extracted core | met where measured; no figure at ff_hot |
-| Supply power (tt only) | at most 60 mW | 34.1 | | extracted core | met |
+| Midband transimpedance | at least 50 dBOhm | 54.61 to 55.26 | 53.12, ss_hot | extracted core | met |
+| -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 25.23 to 25.33 | 20.92, ss_hot, 110 uA | extracted core | met |
+| Gain peaking | at most 2 dB | 0.12 | 0.93, ff_hot | extracted core | met |
+| Input noise density | at most 40 pA/rtHz | 26.7 to 27.1 | 31.6, ff_hot | extracted core | met |
+| Supply power (tt only) | at most 60 mW | 30.6 | | extracted core | met |
 | Power-down current (ff_hot only) | at most 10 uA | | 0.114, ff_hot | extracted core | met |
-| Wake-up, four cases | at most 100 ns | 47.7 after 500 ns | 1000 (never settled), every corner, unbounded and light-change cases | extracted core | missed |
-| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | | 1.61, ff_hot, during wake-up | extracted core | missed; no figure at ss_cold |
-| Highest HBT base in power-down | at most 50 mV | 22.2 | 31.4, ss_hot, 110 uA | extracted core | met |
-| Bias headroom (ss_cold only) | at least 0 mV | | 38.9, ss_cold | extracted core | met |
-| Eye height, PRBS7, 100 uApp, tt | at least 25 mV | 46.2 to 47.7 | | extracted core | met |
-| Eye height, every corner | at least 20 mV | 46.2 | 37.4, ss_hot | extracted core | met where measured; no figure at ff_hot |
-| Loop phase margin | at least 45 deg | 69.2 | 68.6, ss_cold | extracted core | met |
-| Loop gain margin | at least 10 dB | 24.9 | 24.7, ss_cold | extracted core | met |
-| Start-up current ratio | 0.98 to 1.02 | 1.001 | 0.976, ss_cold, 110 uA | extracted core | missed; no figure at tt lit |
-| Transimpedance over mismatch (tt) | at least 50 dBOhm | 52.44 to 55.06 | | extracted core | met |
-| Bandwidth over mismatch (tt) | at least 17 GHz | 26.95 to 30.26 | | extracted core | met |
-| Peaking over mismatch (tt) | at most 2 dB | 0.15 to 0.20 | | extracted core | met |
+| Wake-up, four cases | at most 100 ns | 48.1 after 500 ns | 1000 (never settled), every corner, unbounded and light-change cases | extracted core | missed |
+| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | 1.62 | 1.63, ff_hot, during wake-up | extracted core | missed; no figure at ss_cold |
+| Highest HBT base in power-down | at most 50 mV | 22.1 | 31.4, ss_hot, 110 uA | extracted core | met |
+| Bias headroom (ss_cold only) | at least 0 mV | | 32.3, ss_cold | extracted core | met |
+| Eye height, PRBS7, 100 uApp, tt | at least 25 mV | 55.0 to 56.8 | | extracted core | met |
+| Eye height, every corner | at least 20 mV | 55.0 | 45.7, ss_hot | extracted core | met |
+| Loop phase margin | at least 45 deg | 70.8 | 70.4, ss_cold | extracted core | met |
+| Loop gain margin | at least 10 dB | 25.6 | 25.4, ss_cold | extracted core | met |
+| Start-up current ratio | 0.98 to 1.02 | 0.999 to 1.001 | 0.996, ss_hot | extracted core | met where measured; no figure at ss_cold |
+| Transimpedance over mismatch (tt) | at least 50 dBOhm | 53.81 to 56.45 | | extracted core | met |
+| Bandwidth over mismatch (tt) | at least 17 GHz | 24.59 to 25.63 | | extracted core | met |
+| Peaking over mismatch (tt) | at most 2 dB | 0.12 | | extracted core | met |
 | Model bandwidth error | at most 10% | | | | not built yet |
-| Drawn core: bandwidth (core.toml) | at least 17 GHz | 28.92 to 29.29 | 19.57, ss_hot | extracted core | met where measured; no figure at ff_hot |
-| S22 to 15 GHz (stretch) | at most -10 dB | | | extracted core | no figure at ff_hot |
-| Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 12.5 | | extracted core | missed |
-| Trim corner (own row) | at most 100 kHz | 65.6 | | extracted core | met where measured; no figure at ff_hot |
-| Stage currents after start-up (own row) | at most 2% | 0.94 | 24.9, ss_cold, lit | extracted core | missed |
-| Stage currents after wake-up (own row) | at most 2% | 0.89 after 500 ns | 220, ss_cold, unbounded case | extracted core | missed |
-| Flatness 1 MHz to 0.5 GHz (own row) | at most 1 dB | 1.52 | 1.96, ss_hot | extracted core | missed |
-| Bias headroom, every corner (own row) | at least 0 mV | 53.1 | -48.6, ff_hot | extracted core | missed |
-| Bandwidth over mismatch, slow corners (own row) | at least 17 GHz | | 17.45, ss_hot | extracted core | met |
-| Transimpedance over mismatch, slow corners (own row) | at least 50 dBOhm | | 51.04, ss_hot | extracted core | met |
+| Drawn core: bandwidth (core.toml) | at least 17 GHz | 25.23 to 25.33 | 20.92, ss_hot | extracted core | met |
+| S22 to 15 GHz (stretch) | at most -10 dB | -15.6 | -12.4, ss_hot | extracted core | met |
+| Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 11.3 to 11.5 | 13.5, ff_hot | extracted core | missed |
+| Trim corner (own row) | at most 100 kHz | 42.5 to 53.3 | 76.7, ff_hot | extracted core | met |
+| Stage currents after start-up (own row) | at most 2% | 0.43 to 1.4 | 9.5, ss_hot; no figure at ss_cold | extracted core | missed |
+| Stage currents after wake-up (own row) | at most 2% | 0.92 after 500 ns | 215, ss_cold, unbounded case | extracted core | missed |
+| Flatness 1 MHz to 0.5 GHz (own row) | at most 1 dB | 1.59 to 1.60 | 2.03, ss_hot | extracted core | missed |
+| Bias headroom, every corner (own row) | at least 0 mV | 46.6 | -48.6, ss_hot | extracted core | missed |
+| Bandwidth over mismatch, slow corners (own row) | at least 17 GHz | | 18.50, ss_hot | extracted core | met |
+| Transimpedance over mismatch, slow corners (own row) | at least 50 dBOhm | | 52.45, ss_hot | extracted core | met |
 
 Drawn core (`signoff run signoff/core.toml`): DRC clean, LVS match, extraction with 66 fF
 of wiring, and the planted layout fault caught by LVS (doc/layout.rst).
 
-The chain now meets its gain and bandwidth rows over the corners and under mismatch with the
-extracted core, but the run is far from signed off. The version 2 bias holds its feed gate,
-pass gate and trim on capacitors, so a wake-up after a long power-down or a light change
-during power-down does not return to the operating point, and QB's Vce passes 1.3 V during
-wake-up. Its replacement (version 3, doc/bias.rst) was planned and reviewed but does not work
-yet. At ff_hot the operating point of the whole chip does not converge between about 50 and
-100 uA of light (doc/failures/core-ff-hot-op.rst), so every row that needs the 60 uA case
-has no figure there. `signoff/pending` lists every open row with its best figure and reason,
-and CI prints it.
+The chain meets its gain, bandwidth, noise and eye rows at every corner, at 0 to 110 uA,
+and under mismatch with the extracted core, but the run is far from signed off. The version 2
+bias holds its feed gate, pass gate and trim on capacitors, so a wake-up after a long
+power-down or a light change during power-down does not return to the operating point, and
+QB's Vce passes 1.3 V during wake-up. Two replacements were tried (versions 3 and 4,
+doc/bias.rst) and neither closes. The operating-point search is fragile with the kit's HBT
+self-heating (doc/failures/core-ff-hot-op.rst): in this run the op and startup benches had no
+operating point at ss_cold in one case each. `signoff/pending` lists every open row with its
+best figure and reason, and CI prints it.
 
 ### Input range and overload
 
 The stated input range is 0 to 110 uA of average photocurrent with 100 uApp of signal. The
-overload limit is not yet narrowed down: the eye stays open to 1 mApp, but the chain's Vce
-passes 1.3 V at 1.575 V between 100 and 300 uApp (1.425 V at 300 uApp at tt), so signals
-above about 100 uApp run an HBT beyond the specification's Vce limit. With 100 uApp the chip
-keeps an open eye and its Vce up to at least 200 uA of average photocurrent (doc/overload.rst,
-schematic, `make overload`). Crossed corners are in doc/crossed_corners.rst.
+overload limit lies between 100 and 200 uApp of signal and between 300 and 500 uA of average
+photocurrent, both set by the chain's Vce at 1.575 V (1.349 V at 200 uApp at ff_hot). Above it
+the eye stays open up to 1 mApp, but an HBT of the chain runs above the specification's 1.3 V
+of Vce, and at 1 mA of average the trim runs out of range (doc/overload.rst, schematic,
+`make overload`). Crossed corners are in doc/crossed_corners.rst.
 
 ## Running it
 
