@@ -14,7 +14,8 @@ that mends the first and third rows, run on 2026-12-20 on the schematic with ``s
 sweeps/crossed.toml ac --samples 0 --out build/crossed --corner ff_cold_low``, the same with
 ``ss_bcs_cold_low``, and once more with ``--corner tt_wcs_hot_low,tt_bcs_cold_high,sf``.
 The pm, gm and pwdn columns and the rows without an operating point are from the first run
-and were not run again, because the bias did not change.
+and were not run again. The trim source resistors of the bias changed after these runs
+(``doc/failures/bias-trim-range.rst``), and no crossing was run with them.
 
 ======================= ============== ========== ============ =========== ======= ======= ===========
 Corner                  zt dBOhm       bw GHz     peaking dB   flat_db     pm deg  gm dB   pwdn idd uA
