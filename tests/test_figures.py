@@ -488,17 +488,20 @@ def chip_lines(text, start, end, skip):
             if line.strip() and not line.startswith("*") and not line.split()[0].startswith(skip)]
 
 
+def top_level_lines():
+    return chip_lines((ROOT / "cells" / "chapip.sp").read_text(), ".subckt chapip", ".ends chapip", ("Xbias",))
+
+
+def stab_copy_lines(text):
+    return chip_lines(text, ".subckt stab_top", ".ends stab_top", ("XCTRL", "XCORE", "XVB1", "XREG", "XHDR"))
+
+
 def test_stab_copy_follows_the_top_level():
-    chip = chip_lines((ROOT / "cells" / "chapip.sp").read_text(), ".subckt chapip", ".ends chapip", ("Xbias",))
-    copy = chip_lines((ROOT / "benches" / "stab.sp").read_text(), ".subckt stab_top", ".ends stab_top",
-                      ("XCTRL", "XCORE", "XVB1", "XREG", "XHDR"))
-    assert copy == chip
+    assert stab_copy_lines((ROOT / "benches" / "stab.sp").read_text()) == top_level_lines()
 
 
 def test_stab_copy_check_sees_a_changed_coil():
-    chip = chip_lines((ROOT / "cells" / "chapip.sp").read_text(), ".subckt chapip", ".ends chapip", ("Xbias",))
     text = (ROOT / "benches" / "stab.sp").read_text()
     first_coil = next(line for line in text.splitlines() if line.startswith("XLT "))
     changed = text.replace(first_coil, first_coil.rsplit("=", 1)[0] + "=1n")
-    copy = chip_lines(changed, ".subckt stab_top", ".ends stab_top", ("XCTRL", "XCORE", "XVB1", "XREG", "XHDR"))
-    assert copy != chip
+    assert stab_copy_lines(changed) != top_level_lines()
