@@ -146,7 +146,7 @@ Version 4 was planned as version 2 with its three held nodes driven live: the fe
 its own diode with a boost at enable, the pass gate from the amplifier with a boosted tail,
 and the trim preset to mid-range in power-down and acquired by a fast pair in a window
 after enable. Its review (DR-34 to DR-41 in ``doc/design_review.rst``, with scratch
-operating-point and stability runs on stand-ins of the regulator) showed that it does not
+operating-point and stability runs on schematic stand-ins of the regulator) showed that it does not
 close: the feed boost upsets the chain for the whole window, so the fast trim learns a
 false state, the fast trim loop and the boosted regulator lack phase margin, and even with
 stable loops a single mid-range preset leaves OUT about 25 mV off at 100 ns at ss_cold.

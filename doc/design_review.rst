@@ -10,7 +10,7 @@ overload. The fourth (DR-27 to DR-33) read the changed bias plan of version 3 be
 designed, with hand calculations and a few scratch runs. The fifth (DR-34 to DR-41) read the
 version 4 plan (version 2 with its three held nodes driven live, and a wake window with a
 boosted feed, a boosted regulator tail and a fast trim pair), with scratch operating-point and
-stability runs on stand-ins of the changed regulator. It found that the plan does not close,
+stability runs on schematic stand-ins of the changed regulator. It found that the plan does not close,
 so version 4 was not built. The table keeps each failing case,
 how bad it was, what we did, and the bench or run of this project that shows it today. "Bench"
 means the ngspice deck under ``benches/`` that ``signoff run signoff/chapip.toml`` runs at
@@ -272,7 +272,7 @@ every corner of the row.
      - blocks wakeup, wake_live, vce_max
      - Not built. The feed boost must end before the trim window opens, and the window must
        open only once VB1 has settled.
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-35
      - Version 4 plan: C_T returns to VTH, a degenerated diode node of 3 to 4 kOhm, so above
        about 6 MHz TRIM is resistive. The fast trim then crosses at 40 to 55 MHz with -17 to
@@ -280,14 +280,14 @@ every corner of the row.
      - blocks wakeup
      - Not built. C_T must return to VCC, and the fast crossover must stay below a third of the
        boosted regulator's bandwidth.
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-36
      - Version 4 plan: without the 10 pF on GP the regulator keeps 53.5 to 59.8 degrees, and
        with the 600 uA boost tail only 26.6 to 35.3 degrees (scratch stab runs at tt, ss_cold
        and ff_hot).
      - blocks the window, costs loop_pm
      - Not built. A boost must add slew current only, not transconductance.
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-37
      - Version 4 plan: from a mid-range preset the trim starts up to 11 uA (33 mV of VCCR) away
        at ss_cold and ss_hot. With a 28 ns time constant it needs 74 ns to come within 2.5 mV,
@@ -295,30 +295,30 @@ every corner of the row.
      - blocks wakeup at the slow corners
      - Not built. No budget per corner closes with one mid-range preset and a fast crossover
        that DR-35 and DR-36 allow.
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-38
      - Version 4 plan: in a supply ramp with PWDN low no delay is reset, so the window does not
        run and the trim winds up as in version 2 (DR-29 again).
      - blocks startup_live
      - Not built. The window delays need a supply-good reset.
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-39
      - Version 4 plan: QB (VCCS up before QB conducts), QF (cut off during the feed boost) and
        the core's QN (collector on PG, pulled to VCC in power-down) pass 1.3 V of Vce during
        the wake-up.
      - blocks vce_max
      - Not built (as DR-30).
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-40
      - Version 4 plan: it keeps version 2's rails, so flatness (1.5 to 2 dB) and the headroom
        at the hot corners stay as they are.
      - blocks flatness, bias_headroom_all
      - Not built (as DR-25 and DR-31).
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built
    * - DR-41
      - Version 4 plan: a live feed gate without the 2 kOhm filter passes the core's relative
        current noise (about 1.1e-7 per rtHz) to VB1 as about 5 nV/rtHz at 100 MHz, 30 times the
        VB1 budget (hand estimate).
      - costs the VB1 noise budget
      - Not built. The filter must stay, bypassed only during the window.
-     - none: version 4 was not built
+     - the review's scratch runs only (schematic); no bench, version 4 was not built

@@ -6,7 +6,7 @@ gate from its own 500 uA diode with a sink boost from enable to the end of a win
 VCCR pass gate from the error amplifier with a 600 uA tail boost in the window, and the trim
 shorted to mid-range in power-down and acquired in a 35 to 75 ns window by a fast
 undegenerated pair. It was reviewed before any design work, by reading, hand calculation and
-scratch runs on stand-ins of the regulator (operating points with extra current pushed into
+scratch runs on schematic stand-ins of the regulator (operating points with extra current pushed into
 VB1, stab runs with the 10 pF on GP removed and with the boosted tail, an ac injection into
 TRIM). The findings are DR-34 to DR-41 in ``doc/design_review.rst``.
 
