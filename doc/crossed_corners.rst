@@ -5,48 +5,48 @@ The locked corners move process, passives, supply and temperature together. The
 specification's ranges also allow them to cross, so each block's shortest bench was run
 once at the crossings below, outside CI: ac for the chain blocks (core, gain_stage,
 out_ef), stab and pwdn for the bias. The run is ``make crossed`` (``signoff sim
-sweeps/crossed.toml ac stab pwdn --samples 0``), on 2026-12-20, with the cells as they are
-now: bias version 2, the chain of ``doc/chain.rst``, all schematic (no layout, and the core's
-wiring left out). ac prints each figure at 0, 60 and 110 uA; the table gives the range.
+sweeps/crossed.toml ac stab pwdn --samples 0``), on 2026-12-20 at commit 44cc5f2, with
+bias version 2 and its 1.7 kOhm trim source resistors, the chain after the crossed-corner
+refit below, all schematic (no layout, and the core's wiring left out). ac prints each
+figure at 0, 60 and 110 uA; the table gives the range.
 
-The ac columns are from the refit of the coils, the X3 loads and the follower's pull-down
-that mends the first and third rows, run on 2026-12-20 on the schematic with ``signoff sim
-sweeps/crossed.toml ac --samples 0 --out build/crossed --corner ff_cold_low``, the same with
-``ss_bcs_cold_low``, and once more with ``--corner tt_wcs_hot_low,tt_bcs_cold_high,sf``.
-The pm, gm and pwdn columns and the rows without an operating point are from the first run
-and were not run again. The trim source resistors of the bias changed after these runs
-(``doc/failures/bias-trim-range.rst``), and no crossing was run with them.
+======================= ============== ========== ============ =========== ======= ======= =========== ===========
+Corner                  zt dBOhm       bw GHz     peaking dB   flat_db     pm deg  gm dB   pwdn idd uA bases mV
+======================= ============== ========== ============ =========== ======= ======= =========== ===========
+ff, bcs, 0 C, 1.425 V   55.22 - 55.90  28.4, 28.5 1.32 - 1.36  1.22, 1.23  74.2    27.1    0.010       19.5
+ss, wcs, 85 C, 1.575 V  54.05 - 54.63  21.9, 22.1 0.16         1.96, 1.97  68.9    24.9    0.024       27.2
+ss, bcs, 0 C, 1.425 V   51.02 - 51.67  25.4, 25.5 0.48 - 0.51  1.85, 1.89  72.6    26.1    0.010       23.8
+ff, wcs, 85 C, 1.575 V  57.77 - 58.38  25.8, 25.9 0.11         1.49, 1.59  71.8    26.6    0.114       23.0
+tt, wcs, 85 C, 1.425 V  55.06 - 55.71  23.8, 24.0 0.15         1.69, 1.78  75.7    27.8    0.043       28.3
+tt, bcs, 0 C, 1.575 V   53.82 - 54.41  27.0, 27.1 0.92, 0.95   1.48, 1.49  70.0    25.2    0.011       18.9
+sf, 27 C, 1.5 V         54.67 - 55.31  25.7, 25.8 0.11         1.58, 1.59  no op   no op   0.012       23.1
+fs, 27 C, 1.5 V         54.61 - 55.26  25.7, 25.8 0.13         1.59, 1.61  71.0    25.9    0.011       21.2
+======================= ============== ========== ============ =========== ======= ======= =========== ===========
 
-======================= ============== ========== ============ =========== ======= ======= ===========
-Corner                  zt dBOhm       bw GHz     peaking dB   flat_db     pm deg  gm dB   pwdn idd uA
-======================= ============== ========== ============ =========== ======= ======= ===========
-ff, bcs, 0 C, 1.425 V   55.22 - 55.90  28.4, 28.5 1.32 - 1.36  1.23, 1.25  72.5    26.4    0.010
-ss, wcs, 85 C, 1.575 V  no op          no op      no op        no op       no op   no op   0.024
-ss, bcs, 0 C, 1.425 V   51.03 - 51.67  25.4, 25.5 0.49 - 0.51  1.86, 1.89  70.4    25.1    0.010
-ff, wcs, 85 C, 1.575 V  no op          no op      no op        no op       no op   no op   no op
-tt, wcs, 85 C, 1.425 V  55.07 - 55.72  23.8, 24.0 0.15         1.70, 1.79  73.1    26.7    0.044
-tt, bcs, 0 C, 1.575 V   53.82 - 54.41  27.0, 27.1 0.92, 0.95   1.49, 1.49  68.8    24.6    0.011
-sf, 27 C, 1.5 V         54.67 - 55.31  25.7, 25.8 0.11         1.59, 1.60  69.1    24.6    0.012
-fs, 27 C, 1.5 V         no op          no op      no op        no op       69.4    25.3    0.011
-======================= ============== ========== ============ =========== ======= ======= ===========
+bw and flat_db give the lowest and highest of the three lights, pm and gm the worst loop,
+and the last column the highest HBT base in power-down (limit 50 mV).
 
-bw and flat_db give the lowest and highest of the three lights, pm and gm the worst loop.
-
-Every power-down base stayed below 28.4 mV where the bench ran (limit 50 mV).
+Every binding row that these benches measure is met at every crossing: zt at least
+51.02 dBOhm (limit 50), bw at least 21.9 GHz (17), peaking at most 1.36 dB (2), loops at
+least 68.9 degrees and 24.9 dB, power-down current at most 0.114 uA (10). flat_db misses
+its own 1 dB row at every crossing, as it does at the locked corners (``signoff/pending``).
 
 What failed
 -----------
 
-* Peaking reached 2.14 to 2.22 dB with fast transistors and fast passives at 0 C and
-  1.425 V, over the 2 dB limit, with the coils fitted at the four locked corners only. Cold,
-  the fast HBTs' fT is higher still, and X1's network peaked by 4.2 dB on its own at 26 GHz
-  where the input node no longer covered it.
-* Zt fell to 49.75 dBOhm with slow transistors and fast passives at 0 C and 1.425 V. The
-  bias holds gm times R, but R_T, the HBTs' own emitter resistance and the follower's loss
-  do not follow low rppd, so this crossing sits about 2 dB below ss_cold.
-* No operating point at ss 85 C 1.575 V (ac, stab), ff with wcs passives 85 C 1.575 V (ac,
-  stab, pwdn) and fs (ac). This is the convergence problem of
-  ``doc/failures/core-ff-hot-op.rst``.
+* In the first run of ``make crossed``, before the refit, peaking reached 2.14 to 2.22 dB
+  with fast transistors and fast passives at 0 C and 1.425 V, over the 2 dB limit, with
+  the coils fitted at the four locked corners only. Cold, the fast HBTs' fT is higher
+  still, and X1's network peaked by 4.2 dB on its own at 26 GHz where the input node no
+  longer covered it.
+* In that run Zt fell to 49.75 dBOhm with slow transistors and fast passives at 0 C and
+  1.425 V. The bias holds gm times R, but R_T, the HBTs' own emitter resistance and the
+  follower's loss do not follow low rppd, so this crossing sits about 2 dB below ss_cold.
+* In that run there was no operating point at ss 85 C 1.575 V (ac, stab), ff with wcs
+  passives 85 C 1.575 V (ac, stab, pwdn) and fs (ac). With the trim source resistors of
+  ``doc/failures/bias-trim-range.rst`` every one of those has an operating point, and the
+  one run left without it is stab at sf, the convergence problem of
+  ``doc/failures/core-ff-hot-op.rst``. The sf loops were not measured.
 
 How the first two were mended
 -----------------------------
@@ -92,8 +92,7 @@ the fast corners' room on peaking margin. The follower now runs at about 3.2 mA 
 nearly all of it the load's, so ``i_qf_ma`` in the ac and op benches reads about 1.7 mA high
 until the harness's pull-down replica takes the new geometry (w 1 um, l 4.35 um). The 36 Ohm
 collector resistor keeps QF's collector drop at 115 to 140 mV as before, and cost 0.75 GHz
-at ss_hot through QF's Cmu. flat_db at ss_hot is 1.94 to 2.04 dB (1.82 to 1.96 before), and
-the overload cases of ``doc/overload.rst`` were not run again.
+at ss_hot through QF's Cmu. flat_db at ss_hot is 1.94 to 2.04 dB (1.82 to 1.96 before).
 
-The third item stands in ``signoff/pending`` under crossed-corners. The locked corners'
-figures above replace none of the limits.
+The stab run at sf without an operating point stands in ``signoff/pending`` under
+crossed-corners. The locked corners' figures above replace none of the limits.
