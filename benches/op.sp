@@ -24,24 +24,26 @@ option noinit
 * chain: Q1, QA, QB, QF (its collector behind the 20 Ohm resistor)
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 xdut.xef.c )
 set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
-* bias: core Q1 and QN, the Q1 replicas QR1 to QR3, QD, QDH
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.pg xdut.vb1 )
+* bias: core Q1 and QN (QN behind its cascode), the Q1 replicas QR1 to QR3, QD, QDH, the
+* header's QG
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.xcore.cn xdut.vb1 )
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er )
-set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.rd xdut.xbias.xreg.dh )
-set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xreg.dref )
+set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.rd xdut.xbias.xreg.dh xdut.xbias.xhdr.gs )
+set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xreg.dref zero )
 
 * Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR3,
-* QD, QDH) have no Vbc and are left out.
-set bias_hbt_collectors = ( xdut.xbias.pg )
+* QD, QDH) have no Vbc and are left out, and so is QG, which saturates once the headers are on.
+set bias_hbt_collectors = ( xdut.xbias.xcore.cn )
 set bias_hbt_bases = ( xdut.xbias.xcore.vbe )
 
 * Bias MOS other than switches, as device paths. Left out as switches: every power-down
 * device (xmd*), xctrl, the start-up injector xms1 and xms2 and its sense xm5, which runs in
 * triode by design, the hold gates xmgn, xmgp, xmfs, xmcn, xmcp, xmps, the trim gates xmte
-* and xmts, and the header xmh.
+* and xmts, and the headers with their release (xhdr).
 set bias_mos = ( n.xdut.xbias.xcore.xm3.nsg13_hv_pmos n.xdut.xbias.xcore.xm4.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xm6.nsg13_hv_pmos n.xdut.xbias.xcore.xmp2.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmnb.nsg13_hv_nmos n.xdut.xbias.xcore.xmn2.nsg13_hv_nmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmc.nsg13_hv_nmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmf.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmra.nsg13_hv_pmos n.xdut.xbias.xreg.xml1.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xml2.nsg13_hv_pmos n.xdut.xbias.xreg.xmp.nsg13_hv_pmos )

@@ -15,7 +15,7 @@ XCTRL PWDN en ens pds enl enlb VCC VSS bias_ctrl
 XCORE pds ens pg pg2 nb VCC VSS bias_core
 XVB1 pds enl enlb pg2 vb1 VCC VSS bias_vb1
 XREG pds enl enlb pg2 nb sense_in vccr vccr_fb VCC VSS bias_reg
-XHDR pds vccs VCC VSS bias_header
+XHDR ens pds x2 vccs vccf VCC VSS bias_header
 
 XLT lt vb1 VSS coil L=0.0456n
 XLIN IN b1 VSS coil L=0.0537n
@@ -32,7 +32,7 @@ Cw_x3 x3 VSS 4f
 XLD1_3 lcb vccs VSS coil L=0.4593n
 XLS1_3 x3 bf VSS coil L=1.643n
 XLD2_3 lbf vccs VSS coil L=0.4574n
-Xef bf lbf OUT VCC VSS out_ef
+Xef bf lbf OUT vccf VSS out_ef
 XCD1 VCC VSS cap_cmim w=90u l=90u
 XCD2 VCC VSS cap_cmim w=90u l=90u
 XCD3 VCC VSS cap_cmim w=90u l=90u

@@ -1,4 +1,4 @@
-* Chapip bias: PTAT core, VB1 replica, VCCR regulator and VCCS header
+* Chapip bias: PTAT core, VB1 replica, VCCR regulator and the VCCS and VCCF headers
 * The regulator's loop inputs are ports of its subcircuit, so that benches/stab.sp can open them.
 
 * power-down drive
@@ -34,16 +34,22 @@ XMLN2 ENL ENLB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XM3 PG PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 XM4 VBE PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 
+* QN cascode
+* The gate on VCC keeps the QN collectors below VCC minus a threshold, also while power-down
+* holds PG at VCC and when the wake-up kicks PG above it. 200u keeps it in weak inversion, so
+* it takes little of the headroom between PG and the QN collectors at ss_cold and 1.425 V.
+XMC PG VCC CN VSS sg13_hv_nmos w=200u l=0.5u ng=20
+
 * 1:8 from separate instances
 XQ1 VBE VBE VSS VSS npn13G2 Nx=1
-XQN1 PG VBE EN8 VSS npn13G2 Nx=1
-XQN2 PG VBE EN8 VSS npn13G2 Nx=1
-XQN3 PG VBE EN8 VSS npn13G2 Nx=1
-XQN4 PG VBE EN8 VSS npn13G2 Nx=1
-XQN5 PG VBE EN8 VSS npn13G2 Nx=1
-XQN6 PG VBE EN8 VSS npn13G2 Nx=1
-XQN7 PG VBE EN8 VSS npn13G2 Nx=1
-XQN8 PG VBE EN8 VSS npn13G2 Nx=1
+XQN1 CN VBE EN8 VSS npn13G2 Nx=1
+XQN2 CN VBE EN8 VSS npn13G2 Nx=1
+XQN3 CN VBE EN8 VSS npn13G2 Nx=1
+XQN4 CN VBE EN8 VSS npn13G2 Nx=1
+XQN5 CN VBE EN8 VSS npn13G2 Nx=1
+XQN6 CN VBE EN8 VSS npn13G2 Nx=1
+XQN7 CN VBE EN8 VSS npn13G2 Nx=1
+XQN8 CN VBE EN8 VSS npn13G2 Nx=1
 
 * Vt ln 8 over 2.7 kOhm, 20 uA at 27 C
 XR1 EN8 VSS VSS rppd w=1u l=9.5u
@@ -174,17 +180,37 @@ XMD5 DN PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends bias_reg
 
-* stage B header, about 6 Ohm on at 1.425 V
-.subckt bias_header PWDN OUT VCC VSS
-XMH OUT PWDN VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
-XMD OUT PWDN VSS VSS sg13_hv_nmos w=10u l=0.45u
+* headers of stage B (VCCS, about 6 Ohm on at 1.425 V) and of the follower's collector (VCCF)
+.subckt bias_header ENS PDS BASEB OUT OUTF VCC VSS
+
+* release
+* The headers stay off after PDS falls until QB's base (BASEB) is a Vbe up, as seen by XQG, and
+* XMGL then holds them on from VCCS. With a rail up ahead of that base, QB and QF carried VCC as
+* Vce for as long as the chain took to wake. XMGE keeps XQG's collector a threshold below VCC.
+XRG BASEB TAP VSS rppd w=0.5u l=36u
+XQG GS TAP VSS VSS npn13G2 Nx=1
+XMGP HG ENS VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+XMGE HG ENS GS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+XMGL GS OUT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+
+* VCCS
+XMH OUT HG VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
+XMD OUT PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCO OUT VSS cap_cmim w=82u l=82u
+
+* VCCF
+* The gate follows HG through RHF so that VCCF rises after VCCS, because QF's Vce is VCCF less
+* X3 plus a Vbe, and X3 sits below VCCS by QB's drop on Rd1.
+XRHF HG HGF VSS rppd w=0.5u l=9u
+XMHF OUTF HGF VCC VCC sg13_hv_pmos w=1000u l=0.45u ng=100
+XMDF OUTF PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
+XCOF OUTF VSS cap_cmim w=58u l=58u
 .ends bias_header
 
-.subckt bias PWDN SENSE VB1 VCCR VCCS VCC VSS
+.subckt bias PWDN SENSE BASEB VB1 VCCR VCCS VCCF VCC VSS
 XCTRL PWDN EN ENS PDS ENL ENLB VCC VSS bias_ctrl
 XCORE PDS ENS PG PG2 NB VCC VSS bias_core
 XVB1 PDS ENL ENLB PG2 VB1 VCC VSS bias_vb1
 XREG PDS ENL ENLB PG2 NB SENSE VCCR VCCR VCC VSS bias_reg
-XHDR PDS VCCS VCC VSS bias_header
+XHDR ENS PDS BASEB VCCS VCCF VCC VSS bias_header
 .ends bias

@@ -7,7 +7,7 @@
 
 .subckt chapip IN OUT PWDN VCC VSS
 
-Xbias PWDN sense vb1 vccr vccs VCC VSS bias
+Xbias PWDN sense x2 vb1 vccr vccs vccf VCC VSS bias
 
 * input pi network: PD and IN, L_in, Q1 base
 * Each coil is given as a fraction of its start value, 1.50, 0.86 or 0.80 times R^2 Cd for
@@ -49,7 +49,8 @@ XLD1_3 lcb vccs VSS coil L=0.4593n
 XLS1_3 x3 bf VSS coil L=1.643n
 XLD2_3 lbf vccs VSS coil L=0.4574n
 
-Xef bf lbf OUT VCC VSS out_ef
+* QF's collector on its own switched rail, low in power-down
+Xef bf lbf OUT vccf VSS out_ef
 
 * VCC decoupling, 49 pF of MIM
 XCD1 VCC VSS cap_cmim w=90u l=90u
