@@ -43,7 +43,7 @@ set bias_hbt_bases = ( xdut.xbias.xcore.vbe )
 set bias_mos = ( n.xdut.xbias.xcore.xm3.nsg13_hv_pmos n.xdut.xbias.xcore.xm4.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xm6.nsg13_hv_pmos n.xdut.xbias.xcore.xmp2.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmnb.nsg13_hv_nmos n.xdut.xbias.xcore.xmn2.nsg13_hv_nmos )
-set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmc.nsg13_hv_nmos )
+set bias_mos = ( $bias_mos n.xdut.xbias.xcore.xmc.nsg13_hv_nmos n.xdut.xbias.xcore.xmcg.nsg13_hv_nmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xvb1.xmf.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xmra.nsg13_hv_pmos n.xdut.xbias.xreg.xml1.nsg13_hv_pmos )
 set bias_mos = ( $bias_mos n.xdut.xbias.xreg.xml2.nsg13_hv_pmos n.xdut.xbias.xreg.xmp.nsg13_hv_pmos )

@@ -35,10 +35,14 @@ XM3 PG PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 XM4 VBE PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 
 * QN cascode
-* The gate on VCC keeps the QN collectors below VCC minus a threshold, also while power-down
-* holds PG at VCC and when the wake-up kicks PG above it. 200u keeps it in weak inversion, so
-* it takes little of the headroom between PG and the QN collectors at ss_cold and 1.425 V.
-XMC PG VCC CN VSS sg13_hv_nmos w=200u l=0.5u ng=20
+* The cascode keeps the QN collectors (CN) a threshold below its gate, also while power-down
+* holds PG at VCC and when the wake-up kicks PG above it. Its gate CG sits 0.1 to 0.14 V below
+* VCC (a 2u copy of the NB line in 32u of rppd), because with the gate on VCC the cascode and
+* QN could not both keep out of saturation at ss_cold and 1.425 V. With CG there, each has
+* about 30 mV. CG returns to VCC in power-down, where NB is off.
+XMC PG CG CN VSS sg13_hv_nmos w=200u l=0.5u ng=20
+XRCG VCC CG VSS rppd w=0.5u l=32u
+XMCG CG NB VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * 1:8 from separate instances
 XQ1 VBE VBE VSS VSS npn13G2 Nx=1
