@@ -35,13 +35,13 @@ XM3 PG PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 XM4 VBE PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 
 * QN cascode
-* The cascode keeps the QN collectors (CN) a threshold below its gate, also while power-down
-* holds PG at VCC and when the wake-up kicks PG above it. Its gate CG sits 0.1 to 0.14 V below
-* VCC (a 2u copy of the NB line in 32u of rppd), because with the gate on VCC the cascode and
-* QN could not both keep out of saturation at ss_cold and 1.425 V. With CG there, each has
-* about 30 mV. CG returns to VCC in power-down, where NB is off.
+* The cascode keeps the QN collectors (CN) a threshold below its gate CG. CG sits 0.1 to 0.14 V
+* below ENS (a 2u copy of the NB line in 32u of rppd), because with the gate on VCC the cascode
+* and QN could not both keep out of saturation at ss_cold and 1.425 V. With CG there, each has
+* about 30 mV. In power-down CG and CN are at VSS, because with CG on VCC power-down left CN a
+* threshold below VCC and the wake-up kicked it to 1.35 V at ff_hot.
 XMC PG CG CN VSS sg13_hv_nmos w=200u l=0.5u ng=20
-XRCG VCC CG VSS rppd w=0.5u l=32u
+XRCG ENS CG VSS rppd w=0.5u l=32u
 XMCG CG NB VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * 1:8 from separate instances
@@ -77,6 +77,7 @@ XMD1 PG ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
 XMD2 VBE PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD3 NB PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD4 PG2 ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
+XMD5 CN PDS VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends bias_core
 
 * VB1 driver
@@ -191,11 +192,16 @@ XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 * The headers stay off after PDS falls until QB's base (BASEB) is a Vbe up, as seen by XQG, and
 * XMGL then holds them on from VCCS. With a rail up ahead of that base, QB and QF carried VCC as
 * Vce for as long as the chain took to wake. XMGE keeps XQG's collector a threshold below VCC.
-XRG BASEB TAP VSS rppd w=0.5u l=36u
+* The tap is 20 kOhm of rhigh, the smallest body, because its capacitance on X2 costs
+* bandwidth (rppd of the same value cost about 0.05 GHz more at ss_hot).
+XRG BASEB TAP VSS rhigh w=0.5u l=7.4u
 XQG GS TAP VSS VSS npn13G2 Nx=1
 XMGP HG ENS VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
 XMGE HG ENS GS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMGL GS OUT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* GS floats in power-down without XMDG, and the op run at ss_hot and 1.575 V then found no
+* power-down operating point.
+XMDG GS PDS VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * VCCS
 XMH OUT HG VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
@@ -203,10 +209,13 @@ XMD OUT PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCO OUT VSS cap_cmim w=82u l=82u
 
 * VCCF
-* The gate follows HG through RHF so that VCCF rises after VCCS, because QF's Vce is VCCF less
-* X3 plus a Vbe, and X3 sits below VCCS by QB's drop on Rd1.
-XRHF HG HGF VSS rppd w=0.5u l=9u
-XMHF OUTF HGF VCC VCC sg13_hv_pmos w=1000u l=0.45u ng=100
+* QF's Vce is VCCF less X3 plus a Vbe, and X3 sits below VCCS by QB's drop on Rd1, so VCCF must
+* not rise ahead of VCCS. Its gate follows HG through XRHF (about 1.6 kOhm into the header's
+* gate). The header is as large as that of VCCS because the impedance in QF's collector costs
+* bandwidth: at ss_hot a 1000u header lost 0.3 GHz against QF on VCC, 3000u loses 0.2 GHz.
+* The 7 pF was the best of the values tried, since twice as much or none lost more.
+XRHF HG HGF VSS rppd w=0.5u l=3u
+XMHF OUTF HGF VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
 XMDF OUTF PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCOF OUTF VSS cap_cmim w=58u l=58u
 .ends bias_header
