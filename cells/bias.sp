@@ -210,11 +210,13 @@ XCO OUT VSS cap_cmim w=82u l=82u
 
 * VCCF
 * QF's Vce is VCCF less X3 plus a Vbe, and X3 sits below VCCS by QB's drop on Rd1, so VCCF must
-* not rise ahead of VCCS. Its gate follows HG through XRHF (about 1.6 kOhm into the header's
-* gate). The header is as large as that of VCCS because the impedance in QF's collector costs
-* bandwidth: at ss_hot a 1000u header lost 0.3 GHz against QF on VCC, 3000u loses 0.2 GHz.
-* The 7 pF was the best of the values tried, since twice as much or none lost more.
-XRHF HG HGF VSS rppd w=0.5u l=3u
+* not rise ahead of VCCS. Its gate follows HG through XRHF (about 6 kOhm), which puts VCCF
+* about 15 ns behind VCCS at tt. With 1.6 kOhm QF reached 1.39 V in the dark-to-lit wake-up,
+* where QB's current overshoot pulls X3 down. The header is as large as that of VCCS because
+* the impedance in QF's collector costs bandwidth: at ss_hot a 1000u header lost 0.3 GHz
+* against QF on VCC, 3000u loses 0.2 GHz. The 7 pF was the best of the values tried, since
+* twice as much or none lost more.
+XRHF HG HGF VSS rppd w=0.5u l=12u
 XMHF OUTF HGF VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
 XMDF OUTF PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCOF OUTF VSS cap_cmim w=58u l=58u

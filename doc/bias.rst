@@ -3,7 +3,8 @@ Bias
 
 The bias cell (``cells/bias.sp``) sets every stage current of the chain from a delta-Vbe PTAT
 core, drives VB1 from a diode replica of the input stage, holds VCCR with a regulator and a
-slow trim, switches VCCS for stage B and pulls all three rails to VSS in power-down. Every MOS
+slow trim, switches VCCS for stage B and VCCF for the follower's collector, and pulls every
+rail to VSS in power-down. Every MOS
 in it is sg13_hv, and every matched HBT group is built from separate npn13G2 instances.
 
 Wake-up is fast because nothing slow has to start again. The VB1 feed gate, the VCCR pass gate
@@ -26,7 +27,7 @@ The cell is split into five subcircuits, so that the stab bench can open each lo
      - EN, the buffered copies ENS and PDS, and the late enable ENL with its inverse
    * - bias_core
      - PDS ENS PG PG2 NB VCC VSS
-     - 1:8 delta-Vbe core at 20 uA, start-up, the PG, PG2 and NB bias lines
+     - 1:8 delta-Vbe core at 20 uA with a cascode on QN, start-up, the PG, PG2 and NB bias lines
    * - bias_vb1
      - PDS ENL ENLB PG2 OUT VCC VSS
      - Q1 replica on a held 5 mA feed, 150 pF
@@ -34,8 +35,8 @@ The cell is split into five subcircuits, so that the stab bench can open each lo
      - PDS ENL ENLB PG2 NB SENSE OUT FB VCC VSS
      - VCCR regulator: fast loop with a held pass gate, held trim from SENSE, 200 pF
    * - bias_header
-     - PWDN OUT VCC VSS
-     - VCCS header and pull-down (driven from PDS)
+     - ENS PDS BASEB OUT OUTF VCC VSS
+     - VCCS and VCCF headers with their pull-downs, released once QB's base (BASEB, on X2) is up
 
 Power-down drive
 ----------------
@@ -54,6 +55,10 @@ Q1 (one Nx=1 diode) and QN (eight Nx=1 instances) share a base, and a PMOS mirro
 equal currents, so 2.7 kOhm of rppd carries Vt ln 8, 20 uA at 27 C. The mirror is 50u/0.5u in
 ten fingers, deep in weak inversion, so QN keeps its collector high enough at ss_cold. The
 start-up mirrors the core current into 52 kOhm (node SU) and injects into VBE while SU is low.
+QN's collectors (CN) sit behind a cascode (XMC, 200u/0.5u) whose gate CG is
+0.1 to 0.14 V below ENS. Without it power-down holds QN's collectors at VCC, so QN starts every
+wake-up with the full supply as Vce. The offset on CG leaves the cascode and QN about 30 mV
+each from saturation at ss_cold and 1.425 V. In power-down CG and CN are at VSS.
 PG drives only the core, the start-up sense and the NB line, and a 300 uA copy (PG2) drives
 the large mirrors. NB and every mirror on it use l=0.5u, which keeps their gate charge small.
 
@@ -95,6 +100,19 @@ The 50 uA of DREF flows from XMDR through a diode (XQDH). The diode takes headro
 so DREF comes up a little later in a supply ramp, closer to the chain, and the trim winds up
 less before the chain is biased. XMDR is 65u rather than 62.5u, which gives the same current
 at the lower drain voltage (QB within 1% of the previous value at every corner).
+
+Headers
+-------
+
+Stage B's loads (VCCS) and the follower's collector (VCCF) each have a 3000u PMOS header.
+Both stay off after a wake-up until QB's base can carry current. XQG, an Nx=1 npn13G2 whose
+base sees X2 through 20 kOhm of rhigh, pulls the header gate HG down through XMGE once X2 is
+about a Vbe up, and XMGL then holds HG low from VCCS. When PDS drove the header directly,
+VCCS was up within a nanosecond while QB's base and emitter were still low, so QB carried the
+whole supply as Vce. VCCF's gate follows HG through 1.6 kOhm, so VCCF comes up after VCCS,
+because QF's Vce is VCCF less X3 plus a Vbe. QF has its own rail rather than VCCS because its
+signal current in VCCS would reach X3. At tt the short wake-up now releases the headers about
+35 ns after PWDN falls, when the chain has reached its operating point anyway.
 
 Results
 -------
