@@ -109,10 +109,11 @@ Both stay off after a wake-up until QB's base can carry current. XQG, an Nx=1 np
 base sees X2 through 20 kOhm of rhigh, pulls the header gate HG down through XMGE once X2 is
 about a Vbe up, and XMGL then holds HG low from VCCS. When PDS drove the header directly,
 VCCS was up within a nanosecond while QB's base and emitter were still low, so QB carried the
-whole supply as Vce. VCCF's gate follows HG through 1.6 kOhm, so VCCF comes up after VCCS,
-because QF's Vce is VCCF less X3 plus a Vbe. QF has its own rail rather than VCCS because its
-signal current in VCCS would reach X3. At tt the short wake-up now releases the headers about
-35 ns after PWDN falls, when the chain has reached its operating point anyway.
+whole supply as Vce. VCCF's gate follows HG through 6 kOhm, so VCCF comes up about 15 ns
+after VCCS, because QF's Vce is VCCF less X3 plus a Vbe. QF has its own rail rather than
+VCCS because its signal current in VCCS would reach X3. At tt the headers are released about
+35 ns after PWDN falls in the short wake-up case. The record of the attempts is
+``doc/failures/bias-wake-vce.rst``.
 
 Results
 -------
@@ -134,8 +135,10 @@ figures of the whole run are in the README; the faults behind them are these.
   does not settle within the 1 us of the wake bench (t_ns 1000 ns, stage currents tens of
   percent off), because the feed gate, the pass gate and the trim are held on capacitors
   (DR-15, DR-16).
-* During every wake-up QB's Vce and that of the core's QN (collector on PG, which
-  power-down pulls to VCC) pass 1.3 V at 1.575 V, about 1.6 V (DR-24, DR-30).
+* The cascode on QN and the released headers keep every Vce within 1.3 V during the first
+  nanoseconds of a wake-up, but after a light change in power-down QB (starved) or QF (with
+  QB running high) still reach 1.32 to 1.39 V at 1.575 V, because the stage currents do not
+  return (``doc/failures/bias-wake-vce.rst``).
 * VB1's 15 Ohm and the regulator keep the response 1.5 to 2 dB off the midband below
   0.5 GHz (flatness, DR-22), and the pass device and the error pair leave saturation at
   the hot corners (bias_headroom_all, DR-25).

@@ -111,3 +111,87 @@ signoff/chapip.toml ac --corner ss_hot --samples 0`` on copies of the worktree:
      - 0.145
 
 The last variant is in the cell. At tt it gives 25.148 to 25.249 GHz against 25.228 to 25.329.
+
+Attempt 4: the cell as it is
+----------------------------
+
+Attempt 3 with the 3000u VCCF header, 7 pF on VCCF and the rhigh tap. With 1.6 kOhm into
+VCCF's header gate, QF reached 1.386 V at tt and 1.435 V at ss_hot in the dark-to-lit case,
+40 ns after the fall, where QB's current overshoot (5.8 mA at tt) pulls X3 down while VCCF is
+already up. With 6 kOhm VCCF follows VCCS by about 15 ns and the same case gives 1.323 V at
+tt. The price is about 10 ns on the short wake-up. Figures of the cell, each from
+``signoff sim signoff/chapip.toml BENCH --corner C --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+   * - vce_max_v at 1.575 V, tt
+     - 1.621
+     - 1.346 (QB, lit-to-dark case)
+   * - vce_max_v at 1.575 V, ss_hot
+     - 1.602
+     - 1.313 (QF, dark-to-lit case)
+   * - vce_max_v at 1.575 V, ff_hot
+     - 1.628
+     - 1.343 (QF, dark-to-lit case)
+   * - vce_max_v at 1.575 V, ss_cold
+     - no operating point
+     - 1.390 (QB, lit-to-dark case)
+   * - bias_headroom_mv, ss_cold (1.425 V)
+     - 32.3
+     - 29.6
+   * - bias_headroom_mv, tt (1.5 V)
+     - 46.6
+     - 46.9
+   * - wake t_ns, short case, tt
+     - 48.1
+     - 57.7
+   * - wake t_ns, short case, ss_cold
+     - 32.6 to 66.0 over the corners
+     - 79.8
+   * - pwdn idd_ua, ff_hot
+     - 0.114
+     - 0.137
+   * - pwdn vbase_max_mv, ff_hot
+     - 22.2
+     - 22.2
+   * - startup idd_ratio, tt
+     - 0.999 to 1.001
+     - 0.999 to 1.001
+   * - stab pm_deg and gm_db, tt
+     - 70.8 and 25.6
+     - 70.7 and 25.6
+   * - power p_mw, tt
+     - 30.6
+     - 30.575
+   * - ac bw_ghz, tt
+     - 25.228 to 25.329
+     - 25.148 to 25.249
+   * - ac bw_ghz, ss_hot
+     - 20.915 to 21.138
+     - 20.717 to 20.964
+
+Zt moves by less than 0.01 dB at tt and ss_hot, and peaking falls from 0.12 to 0.09 dB at tt
+and from 0.18 to 0.15 dB at ss_hot. The ac figures at ss_hot come from a copy of the worktree
+with the same netlist, the others from the worktree. Every run is schematic for the bias,
+stage B and the follower, with the core extracted. The op runs at ss_cold and 1.575 V now
+find an operating point, and no run lost one. Not run for the cell: noise, sparam, eye,
+overload, the mismatch samples and the other corners of wake, startup, stab and ac.
+
+Remaining excess
+----------------
+
+Every figure above 1.3 V in the cell now comes from a wake-up that does not return to the
+operating point, which is the open wake_live row. In the lit-to-dark case QB settles at about
+1.6 mA instead of 3.4 mA (SENSE 33 mV), so X3 rises to within 0.2 V of VCCS and QB's Vce is
+1.35 V from about 100 ns on. In the dark-to-lit case QB runs at about twice its current, X3
+sits low and QF's Vce is 1.30 to 1.32 V. The same scratch cases run on the cells as they were
+before gave the same QB and QF figures from 60 ns on (QB 1.345 V, QF 1.31 V at tt), where the
+first nanoseconds had hidden them. In the unbounded case the chain does not wake within the
+microsecond, and the headers now stay off, so QB and QF sit at a few mV.
+
+Not fixed: the stage currents after those wake-ups belong to the held trim and pass gate of
+the regulator (``bias-wake-time.rst``).
