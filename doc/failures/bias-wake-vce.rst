@@ -175,8 +175,8 @@ tt. The price is about 10 ns on the short wake-up. Figures of the cell, each fro
      - 20.717 to 20.964
 
 Zt moves by less than 0.01 dB at tt and ss_hot, and peaking falls from 0.12 to 0.09 dB at tt
-and from 0.18 to 0.15 dB at ss_hot. The ac figures at ss_hot come from a copy of the worktree
-with the same netlist, the others from the worktree. Every run is schematic for the bias,
+and from 0.18 to 0.15 dB at ss_hot. Flatness moves from 1.60 to 1.59 dB at tt and from 2.03 to
+2.01 dB at ss_hot. Every run is schematic for the bias,
 stage B and the follower, with the core extracted. The op runs at ss_cold and 1.575 V now
 find an operating point, and no run lost one. Not run for the cell: noise, sparam, eye,
 overload, the mismatch samples and the other corners of wake, startup, stab and ac.
