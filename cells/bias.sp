@@ -1,4 +1,4 @@
-* Chapip bias: PTAT core, VB1 replica, VCCR regulator and VCCS header
+* Chapip bias: PTAT core, VB1 replica, VCCR regulator and the VCCS and VCCF headers
 * The regulator's loop inputs are ports of its subcircuit, so that benches/stab.sp can open them.
 
 * power-down drive
@@ -34,16 +34,26 @@ XMLN2 ENL ENLB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XM3 PG PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 XM4 VBE PG VCC VCC sg13_hv_pmos w=50u l=0.5u ng=5
 
+* QN cascode
+* The cascode keeps the QN collectors (CN) a threshold below its gate CG. CG sits 0.1 to 0.14 V
+* below ENS (a 2u copy of the NB line in 32u of rppd), because with the gate on VCC the cascode
+* and QN could not both keep out of saturation at ss_cold and 1.425 V. With CG there, each has
+* about 30 mV. In power-down CG and CN are at VSS, because with CG on VCC power-down left CN a
+* threshold below VCC and the wake-up kicked it to 1.35 V at ff_hot.
+XMC PG CG CN VSS sg13_hv_nmos w=200u l=0.5u ng=20
+XRCG ENS CG VSS rppd w=0.5u l=32u
+XMCG CG NB VSS VSS sg13_hv_nmos w=2u l=0.5u
+
 * 1:8 from separate instances
 XQ1 VBE VBE VSS VSS npn13G2 Nx=1
-XQN1 PG VBE EN8 VSS npn13G2 Nx=1
-XQN2 PG VBE EN8 VSS npn13G2 Nx=1
-XQN3 PG VBE EN8 VSS npn13G2 Nx=1
-XQN4 PG VBE EN8 VSS npn13G2 Nx=1
-XQN5 PG VBE EN8 VSS npn13G2 Nx=1
-XQN6 PG VBE EN8 VSS npn13G2 Nx=1
-XQN7 PG VBE EN8 VSS npn13G2 Nx=1
-XQN8 PG VBE EN8 VSS npn13G2 Nx=1
+XQN1 CN VBE EN8 VSS npn13G2 Nx=1
+XQN2 CN VBE EN8 VSS npn13G2 Nx=1
+XQN3 CN VBE EN8 VSS npn13G2 Nx=1
+XQN4 CN VBE EN8 VSS npn13G2 Nx=1
+XQN5 CN VBE EN8 VSS npn13G2 Nx=1
+XQN6 CN VBE EN8 VSS npn13G2 Nx=1
+XQN7 CN VBE EN8 VSS npn13G2 Nx=1
+XQN8 CN VBE EN8 VSS npn13G2 Nx=1
 
 * Vt ln 8 over 2.7 kOhm, 20 uA at 27 C
 XR1 EN8 VSS VSS rppd w=1u l=9.5u
@@ -67,6 +77,7 @@ XMD1 PG ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
 XMD2 VBE PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD3 NB PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD4 PG2 ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
+XMD5 CN PDS VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends bias_core
 
 * VB1 driver
@@ -174,17 +185,47 @@ XMD5 DN PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends bias_reg
 
-* stage B header, about 6 Ohm on at 1.425 V
-.subckt bias_header PWDN OUT VCC VSS
-XMH OUT PWDN VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
-XMD OUT PWDN VSS VSS sg13_hv_nmos w=10u l=0.45u
+* headers of stage B (VCCS, about 6 Ohm on at 1.425 V) and of the follower's collector (VCCF)
+.subckt bias_header ENS PDS BASEB OUT OUTF VCC VSS
+
+* release
+* The headers stay off after PDS falls until QB's base (BASEB) is a Vbe up, as seen by XQG, and
+* XMGL then holds them on from VCCS. With a rail up ahead of that base, QB and QF carried VCC as
+* Vce for as long as the chain took to wake. XMGE keeps XQG's collector a threshold below VCC.
+* The tap is 20 kOhm of rhigh, the smallest body, because its capacitance on X2 costs
+* bandwidth (rppd of the same value cost about 0.05 GHz more at ss_hot).
+XRG BASEB TAP VSS rhigh w=0.5u l=7.4u
+XQG GS TAP VSS VSS npn13G2 Nx=1
+XMGP HG ENS VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+XMGE HG ENS GS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+XMGL GS OUT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* GS floats in power-down without XMDG, and the op run at ss_hot and 1.575 V then found no
+* power-down operating point.
+XMDG GS PDS VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* VCCS
+XMH OUT HG VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
+XMD OUT PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCO OUT VSS cap_cmim w=82u l=82u
+
+* VCCF
+* QF's Vce is VCCF less X3 plus a Vbe, and X3 sits below VCCS by QB's drop on Rd1, so VCCF must
+* not rise ahead of VCCS. Its gate follows HG through XRHF (about 6 kOhm), which puts VCCF
+* about 15 ns behind VCCS at tt. With 1.6 kOhm QF reached 1.39 V in the dark-to-lit wake-up,
+* where QB's current overshoot pulls X3 down. The header is as large as that of VCCS because
+* the impedance in QF's collector costs bandwidth: at ss_hot a 1000u header lost 0.3 GHz
+* against QF on VCC, 3000u loses 0.2 GHz. The 7 pF was the best of the values tried, since
+* twice as much or none lost more.
+XRHF HG HGF VSS rppd w=0.5u l=12u
+XMHF OUTF HGF VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
+XMDF OUTF PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
+XCOF OUTF VSS cap_cmim w=58u l=58u
 .ends bias_header
 
-.subckt bias PWDN SENSE VB1 VCCR VCCS VCC VSS
+.subckt bias PWDN SENSE BASEB VB1 VCCR VCCS VCCF VCC VSS
 XCTRL PWDN EN ENS PDS ENL ENLB VCC VSS bias_ctrl
 XCORE PDS ENS PG PG2 NB VCC VSS bias_core
 XVB1 PDS ENL ENLB PG2 VB1 VCC VSS bias_vb1
 XREG PDS ENL ENLB PG2 NB SENSE VCCR VCCR VCC VSS bias_reg
-XHDR PDS VCCS VCC VSS bias_header
+XHDR ENS PDS BASEB VCCS VCCF VCC VSS bias_header
 .ends bias
