@@ -70,9 +70,9 @@ XMD4 PG2 ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
 .ends bias_core
 
 * VB1 driver
-* A diode replica of the input stage (Q1 and Re1 at the same sizes) carries 5 mA from a held
-* copy of PG2. Q1 mirrors it through R_T, and VB1 stays resistive (about 15 Ohm) up to where
-* the 150 pF takes over, so there is no loop here.
+* A diode replica of the input stage at twice its size (twice Q1's emitter area, half of Re1)
+* carries 10 mA from a held copy of PG2. Q1 mirrors half of it through R_T, and VB1 stays
+* resistive (about 9 Ohm) up to where the 150 pF takes over, so there is no loop here.
 .subckt bias_vb1 PDS ENL ENLB PG2 OUT VCC VSS
 
 * feed gate: PG2 through 2 kOhm, held on the gate and 40 pF through power-down
@@ -83,15 +83,28 @@ XMGN FF ENL FG VSS sg13_hv_nmos w=100u l=0.45u ng=10
 XMGP FF ENLB FG FF sg13_hv_pmos w=100u l=0.45u ng=10
 XCF FG VCC cap_cmim w=164u l=164u
 
-* feed, 5 mA at tt, switched on the drain side so the gate keeps its value
+* feed, 10 mA at tt, switched on the drain side so the gate keeps its value
+* The feed is two 5850u devices. With a single 11700u one, the same circuit, ngspice found no
+* operating point in the stab bench at tt.
 XMF FD FG VCC VCC sg13_hv_pmos w=5850u l=0.5u ng=585
-XMFS OUT PDS FD VCC sg13_hv_pmos w=1000u l=0.45u ng=100
+XMF2 FD FG VCC VCC sg13_hv_pmos w=5850u l=0.5u ng=585
+XMFS OUT PDS FD VCC sg13_hv_pmos w=2000u l=0.45u ng=200
 
-* Q1 replica from separate instances, the emitter area of Q1's six Nx 1
+* Q1 replica from separate instances, twice the emitter area of Q1's six Nx 1
+* The photocurrent flows through VB1, so its resistance adds to R_T below 50 MHz. At Q1's
+* own size (18 Ohm) it lifted the response 1.6 dB over 1 to 3 MHz at tt, and at half that
+* it roughly cancels the chain's self-heating loss there (doc/failures/flatness-rails.rst).
 XQR1 OUT OUT ER VSS npn13G2 Nx=2
 XQR2 OUT OUT ER VSS npn13G2 Nx=2
 XQR3 OUT OUT ER VSS npn13G2 Nx=2
-XRER ER VSS VSS rppd w=66u l=1u
+XQR4 OUT OUT ER VSS npn13G2 Nx=2
+XQR5 OUT OUT ER VSS npn13G2 Nx=2
+XQR6 OUT OUT ER VSS npn13G2 Nx=2
+XRER ER VSS VSS rppd w=132u l=1u
+
+* thermal nodes start at ambient, see doc/failures/core-ff-hot-op.rst
+* Without them the stab bench found no operating point at tt.
+.nodeset v(xqr1.t)=0 v(xqr2.t)=0 v(xqr3.t)=0 v(xqr4.t)=0 v(xqr5.t)=0 v(xqr6.t)=0
 
 * VB1 decoupling, 150 pF
 XCO OUT VSS cap_cmim w=316u l=316u
@@ -111,8 +124,10 @@ XRX REF RD VSS rppd w=1u l=11.5u
 XQD RD RD VSS VSS npn13G2 Nx=1
 XCR REF VSS cap_cmim w=15u l=15u
 
-* error pair, 60 uA tail
-XMT TS NB VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
+* error pair, 240 uA tail
+* The tail sets how fast the loop is, and so the inductive rise of VCCR. At 60 uA VCCR peaked
+* at 27 Ohm near 14 MHz, a 2 dB notch in the response.
+XMT TS NB VSS VSS sg13_hv_nmos w=120u l=0.5u ng=24
 XMA GA REF TS VSS sg13_hv_nmos w=125u l=1u ng=12
 XMB DR FB TS VSS sg13_hv_nmos w=125u l=1u ng=12
 XML1 DR DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
@@ -126,7 +141,10 @@ XML2 GA DR VCC VCC sg13_hv_pmos w=250u l=1u ng=25
 XMCN GA ENL GP VSS sg13_hv_nmos w=60u l=0.45u ng=6
 XMCP GA ENLB GP GA sg13_hv_pmos w=60u l=0.45u ng=6
 XMP PS GP VCC VCC sg13_hv_pmos w=4000u l=0.45u ng=400
-XCGP GP VCC cap_cmim w=82u l=82u
+XCGP GZ VCC cap_cmim w=82u l=82u
+* 1 kOhm in series with the 10 pF puts a zero near 16 MHz into the loop and lowers the peak
+* of VCCR from 29 to 20 Ohm.
+XRGZ GP GZ VSS rppd w=1u l=3.7u
 XMPS OUT PDS PS VCC sg13_hv_pmos w=6000u l=0.45u ng=600
 
 * VCCR decoupling, 200 pF

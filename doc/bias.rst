@@ -29,7 +29,7 @@ The cell is split into five subcircuits, so that the stab bench can open each lo
      - 1:8 delta-Vbe core at 20 uA, start-up, the PG, PG2 and NB bias lines
    * - bias_vb1
      - PDS ENL ENLB PG2 OUT VCC VSS
-     - Q1 replica on a held 5 mA feed, 150 pF
+     - Q1 replica at twice Q1's size on a held 10 mA feed, 150 pF
    * - bias_reg
      - PDS ENL ENLB PG2 NB SENSE OUT FB VCC VSS
      - VCCR regulator: fast loop with a held pass gate, held trim from SENSE, 200 pF
@@ -60,11 +60,24 @@ the large mirrors. NB and every mirror on it use l=0.5u, which keeps their gate 
 VB1 driver
 ----------
 
-Three npn13G2 Nx=2 instances, diode connected, with a copy of Re1 (rppd 66u/1u), carry 5 mA
-at tt from a 5850u/0.5u PMOS feed. Their emitter area equals that of Q1's six Nx=1 instances,
-and Q1 sees VB1 through R_T, so it mirrors the feed. There is no loop. VB1 is resistive, about 15.5 Ohm up to 1 MHz, and the 150 pF takes
-over above 10 MHz, so the rail has no peak. The photocurrent flows into the replica and
-lifts VB1 by 15.5 Ohm times its value, 1.7 mV at 110 uA.
+Six npn13G2 Nx=2 instances, diode connected, with half of Re1 (rppd 132u/1u), carry 10 mA
+at tt from two 5850u/0.5u PMOS feeds. Their emitter area is twice that of Q1's six Nx=1
+instances, and Q1 sees VB1 through R_T, so it mirrors half the feed. There is no loop. VB1
+is resistive, about 9 Ohm up to 10 MHz, and the 150 pF takes over above about 100 MHz, so
+the rail has no peak. The photocurrent flows into the replica and lifts VB1 by 9 Ohm times
+its value, 1 mV at 110 uA.
+
+The replica's size is set by the flatness of the response. Below the corner of the 150 pF,
+VB1's resistance adds to R_T in the photocurrent's path and lifts the response by
+20 log(1 + Z/50). At Q1's own size (18 Ohm) that was 2.7 dB, and the response sat 1.6 dB
+above the midband from 1 to 3 MHz at tt. At 9 Ohm the lift of about 1.4 dB mostly cancels
+the chain's own self-heating loss of 1 dB below 10 MHz
+(``doc/failures/chain-self-heating-lf.rst``), and the rest stays above the midband up to
+about 100 MHz. A lower resistance would leave the self-heating loss uncovered and costs
+1.5 mW for every further mA of feed, and a higher one lifts the response again. The feed is
+two devices because a single 11700u one, the same circuit, left ngspice without an
+operating point in the stab bench at tt, and the replica's thermal nodes have a nodeset at
+ambient for the same reason.
 
 The feed gate comes from PG2 through 2 kOhm and is held on 40 pF and its own gate through
 power-down. The hold switch's PMOS has its well on the PG2 side, because at 0.6 to 0.73 V a
@@ -74,14 +87,26 @@ drain side.
 VCCR regulator
 --------------
 
-The fast loop is an NMOS pair comparing VCCR with REF, a PMOS mirror and a 4000u/0.45u PMOS
-pass with 200 pF on VCCR. A 6000u switch on the pass device's drain cuts it off in power-down,
-and a transmission gate (60u, well on the amplifier side) keeps the amplifier off the pass
-gate until ENL, so the pass gate keeps its value and VCCR comes up within about 50 ns. The
-amplifier output sits at a rail while it is cut off, and 10 pF on the pass gate keeps the
-charge it brings at ENL small (without it t_ns at tt was 91.6 ns).
+The fast loop is an NMOS pair on a 240 uA tail comparing VCCR with REF, a PMOS mirror and a
+4000u/0.45u PMOS pass with 200 pF on VCCR. A 6000u switch on the pass device's drain cuts it
+off in power-down, and a transmission gate (60u, well on the amplifier side) keeps the
+amplifier off the pass gate until ENL, so the pass gate keeps its value and VCCR comes up
+within about 50 ns. The amplifier output sits at a rail while it is cut off, and 10 pF on
+the pass gate keeps the charge it brings at ENL small (without it t_ns at tt was 91.6 ns).
+The 10 pF is returned through 1 kOhm, which puts a zero near 16 MHz into the loop.
 REF is a diode plus 80 uA in 3 kOhm plus the trim current, with 0.35 pF. With no trim current
 it sits above the dead state of the chain.
+
+The signal currents of Q1 and stage A flow through VCCR, so its impedance between 1 and
+100 MHz shapes the response. With a 60 uA tail and no zero, VCCR rose like an inductance and
+peaked at 27 Ohm near 14 MHz, which cut a 2 dB notch into the response at tt. The 240 uA
+tail and the zero move the crossover from 7 to 20 MHz at tt and keep VCCR below about 20
+Ohm, with its peak near 30 MHz. VCCR carries no damper, because every picofarad on it must
+be charged by the held pass device before ENL and adds about 0.14 ns to the wake-up
+(``doc/failures/flatness-rails.rst``). The faster pair has its own costs: the short wake-up
+at ff_hot takes 71.7 ns instead of 32.6 ns, the input noise rises by about 0.6 pA/rtHz,
+probably because the reference's noise now reaches VCCR up to 20 MHz, and the loop's gain
+margin falls by about 4 dB (21.4 dB at tt).
 
 The trim compares SENSE (the top of stage B's emitter resistor) with 50 uA in 60 times that
 resistor (DREF) through a degenerated PMOS pair and charges C_T (8 pF) between TRIM and VTH. The
@@ -104,7 +129,9 @@ schematic) are in the README. In short: stab keeps 70.4 degrees and 25.4 dB at i
 loop (ss_cold), the trim corner is 20 to 77 kHz, the power-down current 0.114 uA at ff_hot,
 and the locked bias headroom at ss_cold is 32.3 mV. Start-up returns the supply current
 within 0.4% where it has an operating point. Wake-up takes 32.6 to 66 ns after 500 ns of
-power-down and does not settle in the other three cases.
+power-down and does not settle in the other three cases. These figures predate the VB1 and
+VCCR changes for flatness, whose single-bench runs are in
+``doc/failures/flatness-rails.rst`` (wake-up after 500 ns now 55.3 to 79.2 ns).
 
 Open items
 ----------
@@ -118,9 +145,10 @@ figures of the whole run are in the README; the faults behind them are these.
   (DR-15, DR-16).
 * During every wake-up QB's Vce and that of the core's QN (collector on PG, which
   power-down pulls to VCC) pass 1.3 V at 1.575 V, about 1.6 V (DR-24, DR-30).
-* VB1's 15 Ohm and the regulator keep the response 1.5 to 2 dB off the midband below
-  0.5 GHz (flatness, DR-22), and the pass device and the error pair leave saturation at
-  the hot corners (bias_headroom_all, DR-25).
+* At ff_hot the VCCR loop peaks near 35 MHz and flat_db is 1.19 to 1.23 dB, over the
+  1 dB of the flatness row (DR-22). The other three corners are within it, 0.76 to 0.91 dB.
+* The pass device and the error pair leave saturation at the hot corners
+  (bias_headroom_all, DR-25).
 * startup_live misses at the corners where the trim winds up in the supply ramp.
 
 With 110 uA of light the trim lifts VCCR by about 40 mV, which took the trim source XMTR out

@@ -57,8 +57,9 @@ capacitive load drop. The sparam bench, which replaces the load by a 50 Ohm port
 same DC path.
 
 Each Nx 1 instance has 28.5 Ohm of internal emitter resistance, so the six instances of a
-stage add 4.75 Ohm to its emitter resistor. Q1's six Nx 1 instances have the emitter area
-of the VB1 replica's three Nx 2 instances, so the replica still sets Q1's current.
+stage add 4.75 Ohm to its emitter resistor. Q1's six Nx 1 instances have half the emitter
+area of the VB1 replica's six Nx 2 instances, and Re1 is twice the replica's, so the
+replica sets Q1's current at half its own.
 
 Q1 went from eight instances to six because the input node was the slowest network in the
 chain. Two fewer instances take about 8 fF of Cmu and Ccs off B1 and X1, and at ss_hot
@@ -306,11 +307,12 @@ These plan targets are not met on the schematic yet.
   coils, and Q1's current spread pushes the VCCR regulator into dropout in the low samples.
 * The ac and op benches lose their operating point at ff_hot, so the ff_hot figures above
   come from a copy of the deck with node sets, and Vce at ff_hot is not measured.
-* flat_db is 1.52 to 1.95 dB with the real rails, over the 1 dB project row. The rails
-  make most of it, and the chain's own 1.01 dB of self-heating loss below 10 MHz is still
-  there.
-* The VB1 replica is three Nx 2 instances, because eight Nx 1 instances lost the
-  operating point at ff_hot (see the failure note).
+* flat_db is 0.76 to 0.91 dB at tt, ss_cold and ss_hot and 1.19 to 1.23 dB at ff_hot
+  with the present rails (``doc/failures/flatness-rails.rst``). VB1's resistance now mostly
+  cancels the chain's own 1.01 dB of self-heating loss below 10 MHz, and the VCCR loop's
+  peak near 35 MHz sets the ff_hot figure.
+* The VB1 replica is built from Nx 2 instances (now six, at twice Q1's current), because
+  eight Nx 1 instances lost the operating point at ff_hot (see the failure note).
 * The largest Vce over the op bench's transients is 1.617 V at tt and 1.575 V.
 * Power is 34.1 mW at tt, so about 11 to 16 mW of the planned budget is still unspent.
 
