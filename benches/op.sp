@@ -24,14 +24,14 @@ option noinit
 * chain: Q1, QA, QB, QF (its collector behind the 20 Ohm resistor)
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 xdut.xef.c )
 set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
-* bias: core Q1 and QN (QN behind its cascode), the Q1 replicas QR1 to QR3, QD, QDH, the
+* bias: core Q1 and QN (QN behind its cascode), the Q1 replicas QR1 to QR6, QD, QDH, the
 * header's QG
 set hbt_collectors = ( $hbt_collectors xdut.xbias.xcore.vbe xdut.xbias.xcore.cn xdut.vb1 )
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xcore.en8 xdut.xbias.xvb1.er )
 set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.rd xdut.xbias.xreg.dh xdut.xbias.xhdr.gs )
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xreg.dref zero )
 
-* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR3,
+* Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR6,
 * QD, QDH) have no Vbc and are left out, and so is QG, which saturates once the headers are on.
 set bias_hbt_collectors = ( xdut.xbias.xcore.cn )
 set bias_hbt_bases = ( xdut.xbias.xcore.vbe )

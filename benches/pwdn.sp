@@ -15,7 +15,7 @@ option itl1=2000 itl6=2000
 
 * base node of every HBT on the chip
 set hbt_bases = ( xdut.b1 xdut.ba xdut.bb xdut.bf )
-* bias: the core's Q1 and QN, the replicas QR1 to QR3 (on VB1), QD, QDH, the header's QG
+* bias: the core's Q1 and QN, the replicas QR1 to QR6 (on VB1), QD, QDH, the header's QG
 set hbt_bases = ( $hbt_bases xdut.xbias.xcore.vbe xdut.vb1 xdut.xbias.xreg.rd xdut.xbias.xreg.dh )
 set hbt_bases = ( $hbt_bases xdut.xbias.xhdr.tap )
 

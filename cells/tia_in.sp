@@ -6,8 +6,8 @@ XRT IN LT VSS rppd w=6u l=0.88u b=0
 
 * Q1, six Nx 1 instances at 0.83 mA each (npn13g2_tt table): 13 fF of Cmu and 14 fF of
 * Ccs in all, rb 13 Ohm. Eight instances held the input node to 18.4 GHz at ss_hot, and six
-* gave 3 GHz more for 0.8 dB of Zt. Its emitter area equals the VB1 replica's three Nx 2
-* instances, so the replica still sets 5 mA.
+* gave 3 GHz more for 0.8 dB of Zt. Its emitter area is half that of the VB1 replica's six
+* Nx 2 instances, so the replica's 10 mA sets 5 mA.
 XQ1a C1 B1 E VSS npn13G2 Nx=1
 XQ1b C1 B1 E VSS npn13G2 Nx=1
 XQ1c C1 B1 E VSS npn13G2 Nx=1
