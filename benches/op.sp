@@ -32,7 +32,7 @@ set hbt_collectors = ( $hbt_collectors xdut.xbias.xreg.rd xdut.xbias.xreg.dh xdu
 set hbt_emitters = ( $hbt_emitters zero xdut.xbias.xreg.dref zero )
 
 * Bias HBTs, as collector and base nodes in the same order. The diodes (core Q1, QR1 to QR6,
-* QD, QDH) have no Vbc and are left out, and so is QG, which saturates once the headers are on.
+* QD, QDH) have no Vbc and are left out, and so is QG, which is cut off once the headers are on.
 set bias_hbt_collectors = ( xdut.xbias.xcore.cn )
 set bias_hbt_bases = ( xdut.xbias.xcore.vbe )
 

@@ -214,6 +214,9 @@ XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 * bandwidth (rppd of the same value cost about 0.05 GHz more at ss_hot).
 XRG BASEB TAP VSS rhigh w=0.5u l=7.4u
 XQG GS TAP VSS VSS npn13G2 Nx=1
+* Once VCCS is up XMGT takes XQG's base to VSS, so XQG is cut off and not left saturated under
+* the latch. It costs X2 about 45 uA through the tap, which the trim takes up.
+XMGT TAP OUT VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMGP HG ENS VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
 XMGE HG ENS GS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMGL GS OUT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
