@@ -195,3 +195,19 @@ microsecond, and the headers now stay off, so QB and QF sit at a few mV.
 
 Not fixed: the stage currents after those wake-ups belong to the held trim and pass gate of
 the regulator (``bias-wake-time.rst``).
+
+Attempt 5: no saturated detector
+--------------------------------
+
+The latch holds the header gate low through XQG's collector, so in operation XQG sat
+saturated with its base driven from X2, against the specification's rule that the bias keeps
+its transistors out of saturation. The op bench's headroom list had left it out. An NMOS
+detector in its place (100u/0.45u, gate on the tap) released the headers too early where the
+NMOS threshold is low: ``signoff sim signoff/chapip.toml op --corner tt,ff_hot --samples 0``
+with the VB1 and VCCR changes of ``flatness-rails.rst`` gave QB 1.553 V at ff_hot in the
+unbounded case, 600 ns into the wake-up. Dropped. XQG stays, and XMGT (2u, gate on VCCS) now
+takes its base to VSS once VCCS is up, so XQG is cut off under the latch. The tap then draws
+about 45 uA from X2, which the trim takes up. The same op run at tt, ss_hot and ff_hot gave
+vce_max_v 1.3465 V at tt and 1.575 V (QB, lit-to-dark case), 1.290 at ss_hot and 1.297 at
+ff_hot. ``signoff sim signoff/chapip.toml wake --corner ss_cold,tt --samples 0`` gave the
+short case 80.4 ns and 1.87% at ss_cold, 56.0 ns and 1.13% at tt.
