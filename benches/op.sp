@@ -141,6 +141,10 @@ end
 
 .endc
 
+.control
+set wake_cases = ( short unbounded dark_to_lit lit_to_dark pulse )
+.endc
+
 .include wake_cases.inc
 
 .control

@@ -11,11 +11,11 @@ xload OUT 0 la_load
 * (tests/test_figures.py checks that it does).
 .subckt stab_top IN OUT PWDN VCC VSS vccr vccr_fb sense sense_in
 
-XCTRL PWDN en ens pds enl enlb VCC VSS bias_ctrl
+XCTRL PWDN en ens enf p1 pds enl enlb VCC VSS bias_ctrl
 XCORE pds ens pg pg2 nb VCC VSS bias_core
 XVB1 pds enl enlb pg2 vb1 VCC VSS bias_vb1
 XREG pds enl enlb pg2 nb sense_in vccr vccr_fb VCC VSS bias_reg
-XHDR ens pds x2 vccs vccf VCC VSS bias_header
+XHDR enf p1 pds x2 vccs vccf VCC VSS bias_header
 
 XLT lt vb1 VSS coil L=0.0456n
 XLIN IN b1 VSS coil L=0.0537n

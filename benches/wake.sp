@@ -27,5 +27,9 @@ op
 wrdata wake_op_lit v(OUT) i(vidd) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 .endc
 
+.control
+set wake_cases = ( short unbounded dark_to_lit lit_to_dark )
+.endc
+
 .include wake_cases.inc
 .end

@@ -5,16 +5,17 @@
 *                 of power-down, unlit
 *   dark_to_lit   enabled unlit, 500 ns of power-down, 110 uA from halfway through it
 *   lit_to_dark   enabled at 110 uA, 500 ns of power-down, unlit from halfway through it
-* The including deck defines Ilight (a PWL from 0 into pd), the lists hbt_collectors and
-* hbt_emitters (empty where Vce is not read) and const.vce_max. Each case writes wake_CASE
-* with OUT, the supply current, the PWDN drive and the four stage currents.
+*   pulse         enabled, then 40 ns of power-down, unlit (op only)
+* The including deck lists the cases it runs in wake_cases, in this order, and defines Ilight
+* (a PWL from 0 into pd), the lists hbt_collectors and hbt_emitters (empty where Vce is not
+* read) and const.vce_max. Each case writes wake_CASE with OUT, the supply current, the PWDN
+* drive and the four stage currents.
 .control
-set wake_cases = ( short unbounded dark_to_lit lit_to_dark )
 setplot const
-compose wake_from_pd values 0 1 0 0
-compose wake_fall values 510e-9 20e-9 510e-9 510e-9
-compose wake_before values 0 0 0 110e-6
-compose wake_after values 0 0 110e-6 0
+compose wake_from_pd values 0 1 0 0 0
+compose wake_fall values 510e-9 20e-9 510e-9 510e-9 50e-9
+compose wake_before values 0 0 0 110e-6 0
+compose wake_after values 0 0 110e-6 0 0
 let vdd_now = @vsupply[dc]
 set vdd_value = "$&vdd_now"
 
@@ -45,14 +46,13 @@ foreach case $wake_cases
   set wake_file = wake_$case
   wrdata $wake_file v(OUT) i(vidd) v(pwdn_drive) v(i_q1) v(i_qa) v(i_qb) v(i_qf)
 
-  * Vce of every listed HBT in operation, from the fall of PWDN to the end. In power-down
-  * QF's collector sits on VCC with its base and emitter pulled low, which is no operation.
-  * A node that can't be read leaves 1e99.
+  * Vce of every listed HBT over the whole case, entry to power-down included. A node that
+  * can't be read leaves 1e99.
   let n = 1
   repeat $#hbt_collectors
     let vce = 1e99
     let vce_now = v($hbt_collectors[$&n]) - v($hbt_emitters[$&n])
-    meas tran vce max vce_now from=$fall to=$stop
+    meas tran vce max vce_now
     if vce gt const.vce_max
       let const.vce_max = vce
     end

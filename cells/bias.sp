@@ -5,7 +5,7 @@
 * PWDN only sees small gates. ENS and PDS are its buffered copies for the core, the feed
 * switches, the header and the rail pull-downs. ENS is slow to fall on purpose, so that ENL
 * (reset at once by PWDN) has opened every hold switch before the core lines collapse.
-.subckt bias_ctrl PWDN EN ENS PDS ENL ENLB VCC VSS
+.subckt bias_ctrl PWDN EN ENS ENF P1 PDS ENL ENLB VCC VSS
 XMP EN PWDN VCC VCC sg13_hv_pmos w=2u l=0.45u
 XMN EN PWDN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMP1 P1 EN VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
@@ -14,6 +14,10 @@ XMP2 ENS P1 VCC VCC sg13_hv_pmos w=100u l=0.45u ng=10
 XMN2 ENS P1 VSS VSS sg13_hv_nmos w=1u l=1u
 XMP3 PDS ENS VCC VCC sg13_hv_pmos w=500u l=0.45u ng=50
 XMN3 PDS ENS VSS VSS sg13_hv_nmos w=250u l=0.45u ng=25
+
+* fast enable for the headers, without ENS's slow fall
+XMP4 ENF P1 VCC VCC sg13_hv_pmos w=10u l=0.45u
+XMN4 ENF P1 VSS VSS sg13_hv_nmos w=5u l=0.45u
 
 * late enable, 80 to 95 ns after EN, once PG2 and REF have settled
 XRDL EN DL VSS rppd w=0.5u l=440u
@@ -204,12 +208,15 @@ XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends bias_reg
 
 * headers of stage B (VCCS, about 6 Ohm on at 1.425 V) and of the follower's collector (VCCF)
-.subckt bias_header ENS PDS BASEB OUT OUTF VCC VSS
+.subckt bias_header ENF P1 PDS BASEB OUT OUTF VCC VSS
 
 * release
 * The headers stay off after PDS falls until QB's base (BASEB) is a Vbe up, as seen by XQG, and
 * XMGL then holds them on from VCCS. With a rail up ahead of that base, QB and QF carried VCC as
 * Vce for as long as the chain took to wake. XMGE keeps XQG's collector a threshold below VCC.
+* The latch is reset from ENF and the rails are pulled down from P1, both fast copies of PWDN.
+* On ENS and PDS, which fall slowly on purpose, the headers stayed on for about 30 ns of every
+* power-down entry while VCCR and X2 collapsed, and QB then QF carried VCC as Vce (DR-42, DR-43).
 * The tap is 20 kOhm of rhigh, the smallest body, because its capacitance on X2 costs
 * bandwidth (rppd of the same value cost about 0.05 GHz more at ss_hot).
 XRG BASEB TAP VSS rhigh w=0.5u l=7.4u
@@ -217,8 +224,8 @@ XQG GS TAP VSS VSS npn13G2 Nx=1
 * Once VCCS is up XMGT takes XQG's base to VSS, so XQG is cut off and not left saturated under
 * the latch. It costs X2 about 45 uA through the tap, which the trim takes up.
 XMGT TAP OUT VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMGP HG ENS VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
-XMGE HG ENS GS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+XMGP HG ENF VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+XMGE HG ENF GS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMGL GS OUT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 * GS floats in power-down without XMDG, and the op run at ss_hot and 1.575 V then found no
 * power-down operating point.
@@ -226,7 +233,7 @@ XMDG GS PDS VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * VCCS
 XMH OUT HG VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
-XMD OUT PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
+XMD OUT P1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 XCO OUT VSS cap_cmim w=82u l=82u
 
 * VCCF
@@ -239,14 +246,19 @@ XCO OUT VSS cap_cmim w=82u l=82u
 * twice as much or none lost more.
 XRHF HG HGF VSS rppd w=0.5u l=12u
 XMHF OUTF HGF VCC VCC sg13_hv_pmos w=3000u l=0.45u ng=300
-XMDF OUTF PDS VSS VSS sg13_hv_nmos w=10u l=0.45u
+
+* On entry VCCF must fall ahead of VCCS, because QF's base and emitter follow X3 down while
+* its collector holds whatever charge is left on VCCF. XMFP turns its header off without the
+* lag of XRHF, and XMDF is sized to empty VCCF within about a nanosecond.
+XMFP HGF ENF VCC VCC sg13_hv_pmos w=20u l=0.45u ng=2
+XMDF OUTF P1 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
 XCOF OUTF VSS cap_cmim w=58u l=58u
 .ends bias_header
 
 .subckt bias PWDN SENSE BASEB VB1 VCCR VCCS VCCF VCC VSS
-XCTRL PWDN EN ENS PDS ENL ENLB VCC VSS bias_ctrl
+XCTRL PWDN EN ENS ENF P1 PDS ENL ENLB VCC VSS bias_ctrl
 XCORE PDS ENS PG PG2 NB VCC VSS bias_core
 XVB1 PDS ENL ENLB PG2 VB1 VCC VSS bias_vb1
 XREG PDS ENL ENLB PG2 NB SENSE VCCR VCCR VCC VSS bias_reg
-XHDR ENS PDS BASEB VCCS VCCF VCC VSS bias_header
+XHDR ENF P1 PDS BASEB VCCS VCCF VCC VSS bias_header
 .ends bias

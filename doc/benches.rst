@@ -42,7 +42,7 @@ power       300 ns transient, enabled and unlit, mean of the last 50 ns       p_
 pwdn        power-down operating point unlit and at 110 uA; 20 ns enabled,     idd_ua, vbase_max_mv
             then 500 ns with PWDN high
 op          PRBS7 eye at 110 uA average; 200 ns unlit and at 110 uA; the four  vce_max_v (once, over
-            wake cases                                                         all), bias_headroom_mv
+            wake cases and a 40 ns power-down pulse                            all), bias_headroom_mv
 wake        four cases, each ending 1 us after PWDN falls (below)              t_ns, live_err_pct
 eye         PRBS7 at 25 Gb/s, 100 uApp at 60 uA and at 110 uA average          height_mv, width_ps
 =========== ================================================================== =======================
@@ -81,7 +81,9 @@ region around that phase where the eye stays open at the middle of that opening.
 Wake-up
 ~~~~~~~
 
-``benches/wake_cases.inc`` holds the four cases, and the wake and op benches both run them:
+``benches/wake_cases.inc`` holds the cases. The wake bench runs the first four, and the op
+bench runs all five and reads every HBT's Vce over the whole of each, power-down entry
+included:
 
 ============ =================================================================================
 Case         Run
@@ -91,6 +93,7 @@ unbounded    from the power-down operating point, which is the state after a pow
              any length (every held node at its leakage value), PWDN falls at 20 ns
 dark_to_lit  enabled and unlit, PWDN high from 10 to 510 ns, the light steps to 110 uA at 260 ns
 lit_to_dark  enabled at 110 uA, PWDN high from 10 to 510 ns, the light steps to 0 at 260 ns
+pulse        enabled and unlit, PWDN high from 10 to 50 ns (op only)
 ============ =================================================================================
 
 Each case runs until 1 us after PWDN falls. The wake bench computes the live operating points

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through five reviews, each working concrete cases from the requirements and
+The plan went through six reviews, each working concrete cases from the requirements and
 the plan alone. The first (DR-1 to DR-11) came before any design work, and its fixes are in
 the plan. The second (DR-12 to DR-14) worked its cases by hand, without simulation, during
 the first cut. The third (DR-15 to DR-26) read the first cut and ran it outside CI at the
@@ -11,7 +11,10 @@ designed, with hand calculations and a few scratch runs. The fifth (DR-34 to DR-
 version 4 plan (version 2 with its three held nodes driven live, and a wake window with a
 boosted feed, a boosted regulator tail and a fast trim pair), with scratch operating-point and
 stability runs on schematic stand-ins of the changed regulator. It found that the plan does not close,
-so version 4 was not built. The table keeps each failing case,
+so version 4 was not built. The sixth (DR-42 and DR-43) read the built changes to version 2
+(released headers with a VCCF rail, the QN cascode, VB1 at 10 mA, a faster VCCR loop) and
+worked power-down entry and short power-down pulses in scratch transients on the schematic
+bias with the extracted core. The table keeps each failing case,
 how bad it was, what we did, and the bench or run of this project that shows it today. "Bench"
 means the ngspice deck under ``benches/`` that ``signoff run signoff/chapip.toml`` runs at
 every corner of the row.
@@ -182,10 +185,11 @@ every corner of the row.
      - The response sat 1.3 to 1.9 dB above the midband from 0.2 to 5 MHz, with a notch at
        14 MHz, from VB1's 15 Ohm and the VCCR regulator.
      - costs eye with long runs
-     - Not fixed in the cell (version 2). The project row flatness holds flat_db to 1 dB at
-       every corner and light. The chain's own self-heating dip is about -1 dB at 1 MHz
-       (doc/failures/chain-self-heating-lf.rst).
-     - ac (flat_db), every corner (pending)
+     - The project row flatness holds flat_db to 1 dB at every corner and light. VB1 at
+       twice Q1's size (about 9 Ohm) now cancels most of the chain's own self-heating dip,
+       and a faster VCCR loop with a zero lowers its peak (doc/failures/flatness-rails.rst).
+       Met at tt, ss_cold and ss_hot; ff_hot still misses, where VCCR peaks near 35 MHz.
+     - ac (flat_db), every corner (pending at ff_hot)
    * - DR-23
      - The 0.2 nH feed and the VCC decoupling resonate near 1.6 GHz and reach X3 through
        the unregulated VCCS.
@@ -198,9 +202,11 @@ every corner of the row.
        signal, and the op bench read Vce at the operating point only.
      - blocks vce_max in operation
      - op reads every HBT's Vce over whole transients: the settled runs, an eye at the top
-       of the input range, and the four wake cases from the fall of PWDN on (in power-down
-       QF's collector sits on VCC with its base and emitter low, which is no operation).
-       make overload states the overload limit (doc/overload.rst).
+       of the input range, and the wake cases with a 40 ns power-down pulse, power-down
+       entry included (DR-43). The released headers and the QN cascode keep the first
+       nanoseconds of a wake-up within 1.3 V (doc/failures/bias-wake-vce.rst), and what
+       is left comes from wake-ups that do not return (DR-15, DR-16). make overload states
+       the overload limit (doc/overload.rst).
      - op (vce_max_v); make overload
    * - DR-25
      - The VCCR regulator was in dropout at hot, low-supply corners (bias headroom -65 mV
@@ -242,7 +248,9 @@ every corner of the row.
        (1.59 V at ff_hot) during every wake-up.
      - blocks vce_max
      - A VCCS precharge below 1.3 V until release, tried in the version 3 cut; it reached
-       only 0.57 V at ss_cold (doc/failures/bias-v3-vccs-precharge.rst). Not fixed.
+       only 0.57 V at ss_cold (doc/failures/bias-v3-vccs-precharge.rst). In version 2 the
+       headers of VCCS and VCCF are now released once QB's base is up
+       (doc/failures/bias-wake-vce.rst, DR-42, DR-43).
      - op (vce_max_v over the wake cases)
    * - DR-31
      - Version 3 plan: a rail impedance below its decoupling corner adds to the load it
@@ -250,7 +258,8 @@ every corner of the row.
        to 2.24, and the chain has its own -1 dB dip at 1 MHz.
      - blocks flatness
      - Planned: VB1 at about 3 Ohm or below, no series R in stage B's load, a damped VCC
-       decoupling. Not built.
+       decoupling. Not built in that form. Version 2 took VB1 to about 9 Ohm, which with the
+       chain's self-heating dip gives the flattest response (doc/failures/flatness-rails.rst).
      - ac (flat_db)
    * - DR-32
      - Version 3 plan: the VB1 replica's own noise, 0.49 nV/rtHz at 10 mA, is three times
@@ -322,3 +331,22 @@ every corner of the row.
      - costs the VB1 noise budget
      - Not built. The filter must stay, bypassed only during the window.
      - the review's scratch runs only (schematic); no bench, version 4 was not built
+   * - DR-42
+     - Released headers: a 40 ns PWDN pulse at tt and 1.575 V. The latch was reset from ENS,
+       which falls slowly on purpose, so the headers stayed on while PDS collapsed VCCR and
+       X2. QB sat at 1.569 V through the pulse and QF reached 1.425 V 15 ns after it (1.555
+       and 1.544 V at ff_hot).
+     - blocks vce_max
+     - The latch is reset from ENF and the rails are pulled down from P1, fast copies of PWDN
+       from bias_ctrl. The op bench runs a fifth wake case with 40 ns of power-down.
+     - op (vce_max_v, pulse case)
+   * - DR-43
+     - Released headers: every power-down entry held VCCS and VCCF up for about 30 ns after
+       X2 fell, so QB and then QF carried 1.57 V at tt and 1.575 V. The wake cases read Vce
+       only from the fall of PWDN and missed it.
+     - blocks vce_max
+     - As DR-42, with XMFP turning VCCF's header off without XRHF's lag and a 40u XMDF, so
+       VCCF falls ahead of VCCS. The wake cases read Vce over the whole case, entry
+       included, which steady power-down now allows because every HBT collector there sits
+       on a rail that is pulled low.
+     - op (vce_max_v over the short, dark-to-lit, lit-to-dark and pulse cases)

@@ -211,3 +211,18 @@ about 45 uA from X2, which the trim takes up. The same op run at tt, ss_hot and 
 vce_max_v 1.3465 V at tt and 1.575 V (QB, lit-to-dark case), 1.290 at ss_hot and 1.297 at
 ff_hot. ``signoff sim signoff/chapip.toml wake --corner ss_cold,tt --samples 0`` gave the
 short case 80.4 ns and 1.87% at ss_cold, 56.0 ns and 1.13% at tt.
+
+Power-down entry and short pulses
+---------------------------------
+
+The latch was reset from ENS and the rails pulled down from PDS, which fall slowly on
+purpose, so on every power-down entry the headers stayed on for about 30 ns while VCCR and X2
+collapsed (DR-42, DR-43). Once the wake cases read Vce over the whole case and the op bench
+gained a 40 ns pulse, ``signoff sim signoff/chapip.toml op --corner tt --samples 0`` gave
+1.569 V at 1.575 V: QB 28 ns into the entry of the short, light-change and pulse cases, and
+QF 64 ns into it. bias_ctrl now gives the headers ENF and P1, fast copies of PWDN, for the
+latch reset and the rail pull-downs, XMFP turns VCCF's header off without XRHF's lag and XMDF
+is 40u. The same op run at tt and ff_hot then gave 1.3464 V at tt and 1.575 V and 1.297 at
+ff_hot, the lit-to-dark and dark-to-lit figures above, with every entry and the pulse within
+1.3 V. ``signoff sim signoff/chapip.toml wake --corner ss_cold,tt --samples 0`` gave the
+short case 80.6 ns at ss_cold and 56.2 ns at tt, as before.

@@ -14,3 +14,8 @@ a scratch copy of the op deck at tt and 1.575 V that printed every device still 
 1.617 V: the core's QN (collector on PG, which power-down pulls to VCC) at 1.617 V and QB
 at 1.609 V in the unbounded case, both during the wake-up. Those are faults of the bias
 (DR-24, DR-30), and vce_max stays in ``signoff/pending``.
+
+Later. With the headers of ``bias-wake-vce.rst`` every HBT collector sits on a rail that is
+pulled low in power-down (QF's on VCCF), so steady power-down no longer reads the supply as
+Vce. The wake cases now read Vce over the whole case again, because reading from the fall of
+PWDN had hidden QB and QF at 1.57 V for about 30 ns of every power-down entry (DR-43).
