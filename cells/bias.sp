@@ -82,6 +82,10 @@ XMD2 VBE PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD3 NB PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMD4 PG2 ENS VCC VCC sg13_hv_pmos w=10u l=0.45u
 XMD5 CN PDS VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* thermal nodes start at ambient, see doc/failures/core-ff-hot-op.rst
+* Without them the enabled operating point at ss_hot failed in the pwdn and stab benches.
+.nodeset v(xq1.t)=0 v(xqn1.t)=0 v(xqn2.t)=0 v(xqn3.t)=0 v(xqn4.t)=0 v(xqn5.t)=0 v(xqn6.t)=0 v(xqn7.t)=0 v(xqn8.t)=0
 .ends bias_core
 
 * VB1 driver

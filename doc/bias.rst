@@ -133,7 +133,10 @@ Stage B's loads (VCCS) and the follower's collector (VCCF) each have a 3000u PMO
 Both stay off after a wake-up until QB's base can carry current. XQG, an Nx=1 npn13G2 whose
 base sees X2 through 20 kOhm of rhigh, pulls the header gate HG down through XMGE once X2 is
 about a Vbe up, and XMGL then holds HG low from VCCS. Once VCCS is up XMGT takes XQG's base
-to VSS, so XQG is cut off rather than saturated under the latch. When PDS drove the header directly,
+to VSS, so XQG is cut off rather than saturated under the latch. The latch is reset, and both
+rails are pulled down, from ENF and P1, fast copies of PWDN from bias_ctrl. On ENS and PDS,
+which fall slowly so that ENL opens the hold switches first, the headers stayed on for about
+30 ns of every power-down entry while X2 collapsed (DR-42, DR-43). When PDS drove the header directly,
 VCCS was up within a nanosecond while QB's base and emitter were still low, so QB carried the
 whole supply as Vce. VCCF's gate follows HG through 6 kOhm, so VCCF comes up about 15 ns
 after VCCS, because QF's Vce is VCCF less X3 plus a Vbe. QF has its own rail rather than
