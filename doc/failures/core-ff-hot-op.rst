@@ -42,7 +42,12 @@ by the HBTs' thermal nodes and not by a missing solution.
 A nodeset of the thermal nodes at 0 (ambient) is the one aid that helped broadly: the
 chain's cells (``tia_in``, ``gain_stage``, ``out_ef``) carry it for their own HBTs, and
 ``benches/harness.sp`` and ``benches/stab.sp`` give it to the extracted core's X9 to X20. In
-the bias cell it made the power-down operating point fail at ss_cold, so the bias has none.
+the bias cell, on every HBT, it made the power-down operating point fail at ss_cold. Later,
+with the released headers of ``bias-wake-vce.rst``, the enabled operating point at ss_hot
+failed in the pwdn and stab benches. A nodeset on the delta-Vbe core's nine HBTs alone
+(``signoff sim signoff/chapip.toml pwdn stab --corner C --samples 0`` at all four corners,
+and wake at ss_cold) converged everywhere, so the core carries one, and so does the VB1
+replica (``flatness-rails.rst``).
 The op bench runs with gmin at its default of 1e-12, because with 1e-10 one of its ss_cold
 runs lost its operating point. A nodeset only seeds the first iterations, so none of this
 moves a figure.
