@@ -148,13 +148,12 @@ Results
 -------
 
 The bias rows of the last whole run (``make signoff``, 2026-12-20, core extracted, bias
-schematic) are in the README. In short: stab keeps 70.4 degrees and 25.4 dB at its worst
-loop (ss_cold), the trim corner is 20 to 77 kHz, the power-down current 0.114 uA at ff_hot,
-and the locked bias headroom at ss_cold is 32.3 mV. Start-up returns the supply current
-within 0.4% where it has an operating point. Wake-up takes 32.6 to 66 ns after 500 ns of
-power-down and does not settle in the other three cases. These figures predate the VB1 and
-VCCR changes for flatness, whose single-bench runs are in
-``doc/failures/flatness-rails.rst`` (wake-up after 500 ns now 55.3 to 79.2 ns).
+schematic) are in the README. In short: stab keeps at least 69.3 degrees and 21.3 dB at its
+worst loop (tt), the trim corner is 28 to 96 kHz (95.8 at ff_hot, close to its 100 kHz row),
+the power-down current 0.147 uA at ff_hot, and the locked bias headroom at ss_cold is
+29.3 mV. Start-up returns the supply current within 0.5% where it has an operating point.
+Wake-up takes 56 to 81 ns after 500 ns of power-down and does not settle in the other three
+cases. Supply power is 38.1 mW at tt, of which the VB1 replica's 10 mA is about 15 mW.
 
 Open items
 ----------

@@ -29,41 +29,42 @@ specification (tt: 1.5 V, 27 C; ss_cold: 1.425 V, 0 C; ss_hot: 1.425 V, 85 C; ff
 1.575 V, 85 C). The core (input stage and gain stage A) is drawn by `make core` and
 simulated from its extracted netlist; gain stage B, the follower and the bias are
 schematic. Every bench runs at 0, 60 and 110 uA of average photocurrent where it has light,
-and the wake bench from four power-down cases (doc/benches.rst). The mismatch rows use ten
+the wake bench from four power-down cases and the op bench from those and a 40 ns pulse
+(doc/benches.rst). The mismatch rows use ten
 fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt reads about
 0.4 dB high and their bandwidth about 1 GHz low.
 
 | Row | Limit | tt | Worst, and where | Source | Status |
 |---|---|---|---|---|---|
-| Midband transimpedance | at least 50 dBOhm | 54.61 to 55.26 | 53.12, ss_hot | extracted core | met |
-| -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 25.23 to 25.33 | 20.92, ss_hot, 110 uA | extracted core | met |
-| Gain peaking | at most 2 dB | 0.12 | 0.93, ff_hot | extracted core | met |
-| Input noise density | at most 40 pA/rtHz | 26.7 to 27.1 | 31.6, ff_hot | extracted core | met |
-| Supply power (tt only) | at most 60 mW | 30.6 | | extracted core | met |
-| Power-down current (ff_hot only) | at most 10 uA | | 0.114, ff_hot | extracted core | met |
-| Wake-up, four cases | at most 100 ns | 48.1 after 500 ns | 1000 (never settled), every corner, unbounded and light-change cases | extracted core | missed |
-| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | 1.62 | 1.63, ff_hot, during wake-up | extracted core | missed; no figure at ss_cold |
+| Midband transimpedance | at least 50 dBOhm | 54.56 to 55.16 | 53.08, ss_hot | extracted core | met |
+| -3 dB bandwidth, 80 fF photodiode | at least 17 GHz | 25.15 to 25.24 | 20.72, ss_hot, 110 uA | extracted core | met |
+| Gain peaking | at most 2 dB | 0.11 | 0.85, ff_hot | extracted core | met |
+| Input noise density | at most 40 pA/rtHz | 27.3 to 27.6 | 32.0, ff_hot | extracted core | met |
+| Supply power (tt only) | at most 60 mW | 38.1 | | extracted core | met |
+| Power-down current (ff_hot only) | at most 10 uA | | 0.147, ff_hot | extracted core | met |
+| Wake-up, four cases | at most 100 ns | 56.2 after 500 ns | 1000 (never settled), every corner, unbounded and light-change cases | extracted core | missed |
+| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | 1.346 | 1.390, ss_cold, lit-to-dark wake-up | extracted core | missed; no figure at ss_hot |
 | Highest HBT base in power-down | at most 50 mV | 22.1 | 31.4, ss_hot, 110 uA | extracted core | met |
-| Bias headroom (ss_cold only) | at least 0 mV | | 32.3, ss_cold | extracted core | met |
-| Eye height, PRBS7, 100 uApp, tt | at least 25 mV | 55.0 to 56.8 | | extracted core | met |
-| Eye height, every corner | at least 20 mV | 55.0 | 45.7, ss_hot | extracted core | met |
-| Loop phase margin | at least 45 deg | 70.8 | 70.4, ss_cold | extracted core | met |
-| Loop gain margin | at least 10 dB | 25.6 | 25.4, ss_cold | extracted core | met |
-| Start-up current ratio | 0.98 to 1.02 | 0.999 to 1.001 | 0.996, ss_hot | extracted core | met where measured; no figure at ss_cold |
-| Transimpedance over mismatch (tt) | at least 50 dBOhm | 53.81 to 56.45 | | extracted core | met |
-| Bandwidth over mismatch (tt) | at least 17 GHz | 24.59 to 25.63 | | extracted core | met |
-| Peaking over mismatch (tt) | at most 2 dB | 0.12 | | extracted core | met |
+| Bias headroom (ss_cold only) | at least 0 mV | | 29.3, ss_cold | extracted core | met |
+| Eye height, PRBS7, 100 uApp, tt | at least 25 mV | 54.7 to 56.4 | | extracted core | met |
+| Eye height, every corner | at least 20 mV | 54.7 | 45.3, ss_hot | extracted core | met |
+| Loop phase margin | at least 45 deg | 69.3 | 69.3, tt | extracted core | met |
+| Loop gain margin | at least 10 dB | 21.3 | 21.3, tt | extracted core | met |
+| Start-up current ratio | 0.98 to 1.02 | 0.999 to 1.000 | 0.996, ss_hot | extracted core | met where measured; no lit figure at ss_cold |
+| Transimpedance over mismatch (tt) | at least 50 dBOhm | 53.62 to 55.96 | | extracted core | met |
+| Bandwidth over mismatch (tt) | at least 17 GHz | 24.76 to 25.94 | | extracted core | met |
+| Peaking over mismatch (tt) | at most 2 dB | 0.11 | | extracted core | met |
 | Model bandwidth error | at most 10% | | | | not built yet |
-| Drawn core: bandwidth (core.toml) | at least 17 GHz | 25.23 to 25.33 | 20.92, ss_hot | extracted core | met |
-| S22 to 15 GHz (stretch) | at most -10 dB | -15.6 | -12.4, ss_hot | extracted core | met |
-| Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 11.3 to 11.5 | 13.5, ff_hot | extracted core | missed |
-| Trim corner (own row) | at most 100 kHz | 42.5 to 53.3 | 76.7, ff_hot | extracted core | met |
-| Stage currents after start-up (own row) | at most 2% | 0.43 to 1.4 | 9.5, ss_hot; no figure at ss_cold | extracted core | missed |
-| Stage currents after wake-up (own row) | at most 2% | 0.92 after 500 ns | 215, ss_cold, unbounded case | extracted core | missed |
-| Flatness 1 MHz to 0.5 GHz (own row) | at most 1 dB | 1.59 to 1.60 | 2.03, ss_hot | extracted core | missed |
-| Bias headroom, every corner (own row) | at least 0 mV | 46.6 | -48.6, ss_hot | extracted core | missed |
-| Bandwidth over mismatch, slow corners (own row) | at least 17 GHz | | 18.50, ss_hot | extracted core | met |
-| Transimpedance over mismatch, slow corners (own row) | at least 50 dBOhm | | 52.45, ss_hot | extracted core | met |
+| Drawn core: bandwidth (core.toml) | at least 17 GHz | 25.15 to 25.24 | 20.72, ss_hot | extracted core | met |
+| S22 to 15 GHz (stretch) | at most -10 dB | -15.5 | -12.3, ss_hot | extracted core | met |
+| Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 8.6 to 9.2 | 10.6, ff_hot | extracted core | missed |
+| Trim corner (own row) | at most 100 kHz | 53.2 to 65.8 | 95.8, ff_hot | extracted core | met |
+| Stage currents after start-up (own row) | at most 2% | 1.14 to 2.58 | 10.8, ss_hot, 110 uA; no lit figure at ss_cold | extracted core | missed |
+| Stage currents after wake-up (own row) | at most 2% | 1.13 after 500 ns | 268, ss_cold, unbounded case | extracted core | missed |
+| Flatness 1 MHz to 0.5 GHz (own row) | at most 1 dB | 0.81 to 0.90 | 1.21, ff_hot | extracted core | missed at ff_hot |
+| Bias headroom, every corner (own row) | at least 0 mV | 46.7 | -38.3, ff_hot | extracted core | missed |
+| Bandwidth over mismatch, slow corners (own row) | at least 17 GHz | | 19.52, ss_hot | extracted core | met |
+| Transimpedance over mismatch, slow corners (own row) | at least 50 dBOhm | | 52.10, ss_hot | extracted core | met |
 
 Drawn core (`signoff run signoff/core.toml`): DRC clean, LVS match, extraction with 66 fF
 of wiring, and the planted layout fault caught by LVS (doc/layout.rst).
@@ -71,12 +72,17 @@ of wiring, and the planted layout fault caught by LVS (doc/layout.rst).
 The chain meets its gain, bandwidth, noise and eye rows at every corner, at 0 to 110 uA,
 and under mismatch with the extracted core, but the run is far from signed off. The version 2
 bias holds its feed gate, pass gate and trim on capacitors, so a wake-up after a long
-power-down or a light change during power-down does not return to the operating point, and
-QB's Vce passes 1.3 V during wake-up. Two replacements were tried (versions 3 and 4,
-doc/bias.rst) and neither closes. The operating-point search is fragile with the kit's HBT
-self-heating (doc/failures/core-ff-hot-op.rst): in this run the op and startup benches had no
-operating point at ss_cold in one case each. `signoff/pending` lists every open row with its
-best figure and reason, and CI prints it.
+power-down or a light change during power-down does not return to the operating point. Two
+replacements were tried (versions 3 and 4, doc/bias.rst) and neither closes. Released
+headers (VCCS and a VCCF rail for the follower's collector) and a cascode on the bias core
+keep every HBT within 1.3 V of Vce on power-down entry, in a 40 ns pulse and in the first
+nanoseconds of every wake-up; what is left above 1.3 V comes from the wake-ups that do not
+return. VB1 at twice Q1's size and a faster VCCR loop brought the response within 1 dB of
+its midband below 0.5 GHz except at ff_hot. The trim corner at ff_hot, 95.8 kHz, is close to
+its 100 kHz row. The operating-point search is fragile with the kit's HBT self-heating
+(doc/failures/core-ff-hot-op.rst): in this run the op bench at ss_hot and 1.575 V and the lit
+startup run at ss_cold had no operating point. `signoff/pending` lists every open row with
+its best figure and reason, and CI prints it.
 
 ### Input range and overload
 
@@ -85,7 +91,8 @@ overload limit lies between 100 and 200 uApp of signal and between 300 and 500 u
 photocurrent, both set by the chain's Vce at 1.575 V (1.349 V at 200 uApp at ff_hot). Above it
 the eye stays open up to 1 mApp, but an HBT of the chain runs above the specification's 1.3 V
 of Vce, and at 1 mA of average the trim runs out of range (doc/overload.rst, schematic,
-`make overload`). Crossed corners are in doc/crossed_corners.rst.
+`make overload`, run before the released headers and the VB1 and VCCR changes, and not
+run again since). Crossed corners are in doc/crossed_corners.rst.
 
 ## Running it
 
