@@ -5,31 +5,37 @@ The locked corners move process, passives, supply and temperature together. The
 specification's ranges also allow them to cross, so each block's shortest bench was run
 once at the crossings below, outside CI: ac for the chain blocks (core, gain_stage,
 out_ef), stab and pwdn for the bias. The run is ``make crossed`` (``signoff sim
-sweeps/crossed.toml ac stab pwdn --samples 0``), on 2026-12-20 at commit 44cc5f2, with
-bias version 2 and its 1.7 kOhm trim source resistors, the chain after the crossed-corner
-refit below, all schematic (no layout, and the core's wiring left out). ac prints each
-figure at 0, 60 and 110 uA; the table gives the range.
+sweeps/crossed.toml ac stab pwdn --samples 0``), on 2026-12-20 at commit 8135a2a, with
+bias version 2 after its released headers, VB1 at 10 mA and the faster VCCR loop, the chain
+after the crossed-corner refit below, all schematic (no layout, and the core's wiring left
+out). ac prints each figure at 0, 60 and 110 uA; the table gives the range.
 
-======================= ============== ========== ============ =========== ======= ======= =========== ===========
-Corner                  zt dBOhm       bw GHz     peaking dB   flat_db     pm deg  gm dB   pwdn idd uA bases mV
-======================= ============== ========== ============ =========== ======= ======= =========== ===========
-ff, bcs, 0 C, 1.425 V   55.22 - 55.90  28.4, 28.5 1.32 - 1.36  1.22, 1.23  74.2    27.1    0.010       19.5
-ss, wcs, 85 C, 1.575 V  54.05 - 54.63  21.9, 22.1 0.16         1.96, 1.97  68.9    24.9    0.024       27.2
-ss, bcs, 0 C, 1.425 V   51.02 - 51.67  25.4, 25.5 0.48 - 0.51  1.85, 1.89  72.6    26.1    0.010       23.8
-ff, wcs, 85 C, 1.575 V  57.77 - 58.38  25.8, 25.9 0.11         1.49, 1.59  71.8    26.6    0.114       23.0
-tt, wcs, 85 C, 1.425 V  55.06 - 55.71  23.8, 24.0 0.15         1.69, 1.78  75.7    27.8    0.043       28.3
-tt, bcs, 0 C, 1.575 V   53.82 - 54.41  27.0, 27.1 0.92, 0.95   1.48, 1.49  70.0    25.2    0.011       18.9
-sf, 27 C, 1.5 V         54.67 - 55.31  25.7, 25.8 0.11         1.58, 1.59  no op   no op   0.012       23.1
-fs, 27 C, 1.5 V         54.61 - 55.26  25.7, 25.8 0.13         1.59, 1.61  71.0    25.9    0.011       21.2
-======================= ============== ========== ============ =========== ======= ======= =========== ===========
+======================= ============== ========== ============ =========== ========== ======= ======= =========== ========
+Corner                  zt dBOhm       bw GHz     peaking dB   flat_db     trim kHz   pm deg  gm dB   pwdn idd uA bases mV
+======================= ============== ========== ============ =========== ========== ======= ======= =========== ========
+ff, bcs, 0 C, 1.425 V   55.16 - 55.79  28.3, 28.4 1.24 - 1.28  1.14, 1.16  87.7, 98.4 73.9    22.5    0.006       19.5
+ss, wcs, 85 C, 1.575 V  54.02 - 54.55  21.8, 22.0 0.14         0.71, 0.75  32.3, 40.6 67.1    20.8    0.023       27.2
+ss, bcs, 0 C, 1.425 V   50.97 - 51.55  25.3, 25.4 0.41 - 0.43  0.76, 0.82  39.5, 47.7 72.2    22.0    0.005       23.8
+ff, wcs, 85 C, 1.575 V  57.74 - 58.29  25.7, 25.8 0.10         1.26, 1.33  65.4, 78.8 69.6    22.0    0.147       23.0
+tt, wcs, 85 C, 1.425 V  55.02 - 55.61  23.7, 23.8 0.13         0.61, 0.66  36.7, 42.0 77.3    23.0    0.050       28.3
+tt, bcs, 0 C, 1.575 V   no op          no op      no op        no op       no op      68.0    20.9    no op       no op
+sf, 27 C, 1.5 V         54.63 - 55.21  25.7, 25.7 0.10         0.89, 0.96  57.9, 71.0 68.7    20.6    0.008       23.1
+fs, 27 C, 1.5 V         54.57 - 55.16  25.6, 25.7 0.12         0.78, 0.86  48.8, 60.7 70.0    21.9    0.007       21.2
+======================= ============== ========== ============ =========== ========== ======= ======= =========== ========
 
-bw and flat_db give the lowest and highest of the three lights, pm and gm the worst loop,
-and the last column the highest HBT base in power-down (limit 50 mV).
+bw, flat_db and the trim corner (lf_corner_khz) give the lowest and highest of the three
+lights, pm and gm the worst loop, and the last column the highest HBT base in power-down
+(limit 50 mV).
 
-Every binding row that these benches measure is met at every crossing: zt at least
-51.02 dBOhm (limit 50), bw at least 21.9 GHz (17), peaking at most 1.36 dB (2), loops at
-least 68.9 degrees and 24.9 dB, power-down current at most 0.114 uA (10). flat_db misses
-its own 1 dB row at every crossing, as it does at the locked corners (``signoff/pending``).
+Every binding row that these benches measure is met where they ran: zt at least
+50.97 dBOhm (limit 50), bw at least 21.8 GHz (17), peaking at most 1.28 dB (2), loops at
+least 67.1 degrees and 20.6 dB, power-down current at most 0.147 uA (10). Of the project
+rows, the trim corner reaches 98.4 kHz at the fast cold crossing, within its 100 kHz by
+little, and flat_db misses its 1 dB at the two fast crossings (1.16 and 1.33 dB), as it
+does at ff_hot. At tt with bcs passives, 0 C and 1.575 V the ac and pwdn runs found no
+operating point (the delta-Vbe core's XQ1 in the last, transient, attempt), the convergence
+problem of ``doc/failures/core-ff-hot-op.rst``; that crossing had every figure in the run
+before the bias changes (44cc5f2: zt 53.82 to 54.41 dBOhm, bw 27.0 GHz, peaking 0.95 dB).
 
 What failed
 -----------
@@ -44,9 +50,9 @@ What failed
   follower's loss do not follow low rppd, so this crossing sits about 2 dB below ss_cold.
 * In that run there was no operating point at ss 85 C 1.575 V (ac, stab), ff with wcs
   passives 85 C 1.575 V (ac, stab, pwdn) and fs (ac). With the trim source resistors of
-  ``doc/failures/bias-trim-range.rst`` every one of those has an operating point, and the
-  one run left without it is stab at sf, the convergence problem of
-  ``doc/failures/core-ff-hot-op.rst``. The sf loops were not measured.
+  ``doc/failures/bias-trim-range.rst`` every one of those has an operating point. In the
+  run at 44cc5f2 stab at sf had none, and in the run above ac and pwdn at tt, bcs, 0 C,
+  1.575 V have none: which run fails moves with every change of the bias.
 
 How the first two were mended
 -----------------------------
@@ -94,5 +100,5 @@ until the harness's pull-down replica takes the new geometry (w 1 um, l 4.35 um)
 collector resistor keeps QF's collector drop at 115 to 140 mV as before, and cost 0.75 GHz
 at ss_hot through QF's Cmu. flat_db at ss_hot is 1.94 to 2.04 dB (1.82 to 1.96 before).
 
-The stab run at sf without an operating point stands in ``signoff/pending`` under
-crossed-corners. The locked corners' figures above replace none of the limits.
+The runs without an operating point and the flat_db misses stand in ``signoff/pending``
+under crossed-corners. The locked corners' figures above replace none of the limits.
