@@ -21,7 +21,7 @@ option noinit
 
 * device lists
 * Every HBT on the chip, as collector and emitter nodes in the same order.
-* chain: Q1, QA, QB, QF (its collector behind the 20 Ohm resistor)
+* chain: Q1, QA, QB, QF (its collector behind the 36 Ohm resistor)
 set hbt_collectors = ( xdut.x1 xdut.x2 xdut.x3 xdut.xef.c )
 set hbt_emitters = ( xdut.xcore.e1 xdut.xcore.ea xdut.sense xdut.xef.e )
 * bias: core Q1 and QN (QN behind its cascode), the Q1 replicas QR1 to QR6, QD, QDH, the
