@@ -3,8 +3,9 @@
 
 * power-down drive
 * PWDN only sees small gates. ENS and PDS are its buffered copies for the core, the feed
-* switches, the header and the rail pull-downs. ENS is slow to fall on purpose, so that ENL
-* (reset at once by PWDN) has opened every hold switch before the core lines collapse.
+* switches and the rail pull-downs, ENF and P1 those for the headers. ENS is slow to fall on
+* purpose, so that ENL (reset at once by PWDN) has opened every hold switch before the core
+* lines collapse.
 .subckt bias_ctrl PWDN EN ENS ENF P1 PDS ENL ENLB VCC VSS
 XMP EN PWDN VCC VCC sg13_hv_pmos w=2u l=0.45u
 XMN EN PWDN VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -215,7 +216,7 @@ XMD6 DH PDS VSS VSS sg13_hv_nmos w=2u l=0.45u
 .subckt bias_header ENF P1 PDS BASEB OUT OUTF VCC VSS
 
 * release
-* The headers stay off after PDS falls until QB's base (BASEB) is a Vbe up, as seen by XQG, and
+* The headers stay off after enable until QB's base (BASEB) is a Vbe up, as seen by XQG, and
 * XMGL then holds them on from VCCS. With a rail up ahead of that base, QB and QF carried VCC as
 * Vce for as long as the chain took to wake. XMGE keeps XQG's collector a threshold below VCC.
 * The latch is reset from ENF and the rails are pulled down from P1, both fast copies of PWDN.
