@@ -23,10 +23,12 @@ cells, so they must be changed with them.
 Figures
 -------
 
-The benches run every case that a user of the chip meets: the stated input range of 0 to
+The benches run these cases that a user of the chip meets: the stated input range of 0 to
 110 uA of average photocurrent, any length of power-down, light that changes while the chip
-sleeps, and an eye at the top of the input range. Where a bench has several cases it prints
-each figure once a case, and every printed value is judged by its row.
+sleeps, and an eye at the top of the input range. They do not change the light while the
+chip is enabled, and the wake cases end 1 us after PWDN falls (DR-44). Where a bench has
+several cases it prints each figure once a case, and every printed value is judged by its
+row.
 
 =========== ================================================================== =======================
 Bench       Run                                                                Figures, each case

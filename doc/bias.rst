@@ -7,9 +7,12 @@ slow trim, switches VCCS for stage B and VCCF for the follower's collector, and 
 rail to VSS in power-down. Every MOS
 in it is sg13_hv, and every matched HBT group is built from separate npn13G2 instances.
 
-Wake-up is fast because nothing slow has to start again. The VB1 feed gate, the VCCR pass gate
-and the trim are held on capacitors through power-down, and the feed and the pass device are
-switched on their drain side, so both rails charge at full current the moment PWDN falls.
+After a short power-down (500 ns in the wake bench), wake-up is fast because nothing slow
+has to start again. The VB1 feed gate, the VCCR pass gate and the trim are held on
+capacitors through power-down, and the feed and the pass device are switched on their drain
+side, so both rails charge at full current the moment PWDN falls. After a long power-down
+the held values have leaked away, and after a light change in power-down the held trim no
+longer fits the light, so the chain waits for the trim (Open items).
 
 Blocks
 ------
@@ -152,8 +155,9 @@ schematic) are in the README. In short: stab keeps at least 69.3 degrees and 21.
 worst loop (tt), the trim corner is 28 to 96 kHz (95.8 at ff_hot, close to its 100 kHz row),
 the power-down current 0.147 uA at ff_hot, and the locked bias headroom at ss_cold is
 29.3 mV. Start-up returns the supply current within 0.5% where it has an operating point.
-Wake-up takes 56 to 81 ns after 500 ns of power-down and does not settle in the other three
-cases. Supply power is 38.1 mW at tt, of which the VB1 replica's 10 mA is about 15 mW.
+Wake-up takes 56 to 81 ns after 500 ns of power-down and has not settled 1 us after PWDN
+falls in the other three cases. Supply power is 38.1 mW at tt, of which the VB1 replica's
+10 mA is about 15 mW.
 
 Open items
 ----------
@@ -167,8 +171,14 @@ figures of the whole run are in the README; the faults behind them are these.
   (DR-15, DR-16).
 * The cascode on QN and the released headers keep every Vce within 1.3 V during the first
   nanoseconds of a wake-up, but after a light change in power-down QB (starved) or QF (with
-  QB running high) still reach 1.32 to 1.39 V at 1.575 V, because the stage currents do not
-  return (``doc/failures/bias-wake-vce.rst``).
+  QB running high) still reach 1.32 to 1.39 V at 1.575 V within the first microsecond,
+  because the stage currents have not returned by then (``doc/failures/bias-wake-vce.rst``).
+  The row is also missed, by more, later in a wake-up from a long power-down at ff_hot,
+  after the first microsecond that the wake cases run, and in operation at 1.575 V at the
+  cold corners and at 27 C, when the light falls from the top of the input range to dark:
+  the photocurrent's DC enters at Q1's base through R_T, the chain carries it to stage B,
+  and only the trim takes it back out, so QB is starved until the trim follows. The op
+  bench runs neither case (DR-44).
 * At ff_hot the VCCR loop peaks near 35 MHz and flat_db is 1.19 to 1.23 dB, over the
   1 dB of the flatness row (DR-22). The other three corners are within it, 0.76 to 0.91 dB.
 * The pass device and the error pair leave saturation at the hot corners

@@ -211,8 +211,7 @@ from this change (see the failure note). The op bench at ff_hot lost its operati
 like the ac bench, so it gave no Vce there.
 
 Ten mismatch samples (``signoff sim signoff/chapip.toml ac --corner C --schematic``, every
-sample at all three lights) gave these ranges. Note that the kit's resistor mismatch is not
-centred, so the samples read Zt high and bandwidth low.
+sample at all three lights) gave these ranges.
 
 .. list-table::
    :header-rows: 1

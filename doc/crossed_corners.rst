@@ -90,8 +90,7 @@ Before the refit ff_hot had no figure at 60 uA, so its range covers 0 and 110 uA
 Ten mismatch samples (``signoff sim signoff/chapip.toml ac --corner C``, every sample at
 all three lights) gave 18.79 to 21.63 GHz and 52.46 to 54.65 dBOhm at ss_hot, against
 17.45 to 20.91 GHz and 51.04 to 53.34 dBOhm before, and 21.63 to 23.14 GHz and 52.52 to
-55.48 dBOhm at ss_cold. The kit's resistor mismatch is not centred, so samples read Zt high
-and bandwidth low.
+55.48 dBOhm at ss_cold.
 
 The refit costs what follows. Bandwidth at tt and ff_hot is lower, because the fit spends
 the fast corners' room on peaking margin. The follower now runs at about 3.2 mA at tt,

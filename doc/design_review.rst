@@ -204,9 +204,9 @@ every corner of the row.
      - op reads every HBT's Vce over whole transients: the settled runs, an eye at the top
        of the input range, and the wake cases with a 40 ns power-down pulse, power-down
        entry included (DR-43). The released headers and the QN cascode keep the first
-       nanoseconds of a wake-up within 1.3 V (doc/failures/bias-wake-vce.rst), and what
-       is left comes from wake-ups that do not return (DR-15, DR-16). make overload states
-       the overload limit (doc/overload.rst).
+       nanoseconds of a wake-up within 1.3 V (doc/failures/bias-wake-vce.rst); what op
+       reads above it comes from wake-ups not settled within 1 us (DR-15, DR-16, DR-44).
+       make overload states the overload limit (doc/overload.rst).
      - op (vce_max_v); make overload
    * - DR-25
      - The VCCR regulator was in dropout at hot, low-supply corners (bias headroom -65 mV
@@ -350,3 +350,9 @@ every corner of the row.
        included, which steady power-down now allows because every HBT collector there sits
        on a rail that is pulled low.
      - op (vce_max_v over the short, dark-to-lit, lit-to-dark and pulse cases)
+   * - DR-44
+     - At 1.575 V Vce passes 1.3 V when the light falls from 110 uA to dark (0 and 27 C)
+       and after a long wake-up's first microsecond (ff_hot).
+     - blocks vce_max
+     - None; listed.
+     - none (fixed light; cases end at 1 us)

@@ -184,14 +184,16 @@ overload, the mismatch samples and the other corners of wake, startup, stab and 
 Remaining excess
 ----------------
 
-Every figure above 1.3 V in the cell now comes from a wake-up that does not return to the
-operating point, which is the open wake_live row. In the lit-to-dark case QB settles at about
-1.6 mA instead of 3.4 mA (SENSE 33 mV), so X3 rises to within 0.2 V of VCCS and QB's Vce is
-1.35 V from about 100 ns on. In the dark-to-lit case QB runs at about twice its current, X3
-sits low and QF's Vce is 1.30 to 1.32 V. The same scratch cases run on the cells as they were
-before gave the same QB and QF figures from 60 ns on (QB 1.345 V, QF 1.31 V at tt), where the
-first nanoseconds had hidden them. In the unbounded case the chain does not wake within the
-microsecond, and the headers now stay off, so QB and QF sit at a few mV.
+Every figure above 1.3 V that the op bench reads in the cell comes from a wake-up whose
+stage currents have not returned within the microsecond of the wake cases, which is the open
+wake_live row. Where else the row is missed is in doc/bias.rst (Open items). In the
+lit-to-dark case QB settles at about 1.6 mA instead of 3.4 mA (SENSE 33 mV), so X3 rises to
+within 0.2 V of VCCS and QB's Vce is 1.35 V from about 100 ns on. In the dark-to-lit case QB
+runs at about twice its current, X3 sits low and QF's Vce is 1.30 to 1.32 V. The same
+scratch cases run on the cells as they were before gave the same QB and QF figures from
+60 ns on (QB 1.345 V, QF 1.31 V at tt), where the first nanoseconds had hidden them. In the
+unbounded case the chain does not wake within the microsecond, and the headers now stay off,
+so QB and QF sit at a few mV.
 
 Not fixed: the stage currents after those wake-ups belong to the held trim and pass gate of
 the regulator (``bias-wake-time.rst``).

@@ -31,8 +31,7 @@ simulated from its extracted netlist; gain stage B, the follower and the bias ar
 schematic. Every bench runs at 0, 60 and 110 uA of average photocurrent where it has light,
 the wake bench from four power-down cases and the op bench from those and a 40 ns pulse
 (doc/benches.rst). The mismatch rows use ten
-fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt reads about
-0.4 dB high and their bandwidth about 1 GHz low.
+fixed-seed samples; at tt their ranges lie on both sides of the nominal figures.
 
 | Row | Limit | tt | Worst, and where | Source | Status |
 |---|---|---|---|---|---|
@@ -42,8 +41,8 @@ fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt read
 | Input noise density | at most 40 pA/rtHz | 27.3 to 27.6 | 32.0, ff_hot | extracted core | met |
 | Supply power (tt only) | at most 60 mW | 38.1 | | extracted core | met |
 | Power-down current (ff_hot only) | at most 10 uA | | 0.147, ff_hot | extracted core | met |
-| Wake-up, four cases | at most 100 ns | 56.2 after 500 ns | 1000 (never settled), every corner, unbounded and light-change cases | extracted core | missed |
-| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | 1.346 | 1.390, ss_cold, lit-to-dark wake-up | extracted core | missed; no figure at ss_hot |
+| Wake-up, four cases | at most 100 ns | 56.2 after 500 ns | 1000 (not settled within 1 us), every corner, unbounded and light-change cases | extracted core | missed |
+| Largest HBT Vce in operation at 1.575 V | at most 1.3 V | 1.346 | 1.390, ss_cold, first 1 us of the lit-to-dark wake-up | extracted core | missed, also later in a long wake-up and when the light falls (below); no figure at ss_hot |
 | Highest HBT base in power-down | at most 50 mV | 22.1 | 31.4, ss_hot, 110 uA | extracted core | met |
 | Bias headroom (ss_cold only) | at least 0 mV | | 29.3, ss_cold | extracted core | met |
 | Eye height, PRBS7, 100 uApp, tt | at least 25 mV | 54.7 to 56.4 | | extracted core | met |
@@ -60,7 +59,7 @@ fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt read
 | Group-delay ripple to 17 GHz (stretch) | at most 5 ps | 8.6 to 9.2 | 10.6, ff_hot | extracted core | missed |
 | Trim corner (own row) | at most 100 kHz | 53.2 to 65.8 | 95.8, ff_hot | extracted core | met |
 | Stage currents after start-up (own row) | at most 2% | 1.14 to 2.58 | 10.8, ss_hot, 110 uA; no lit figure at ss_cold | extracted core | missed |
-| Stage currents after wake-up (own row) | at most 2% | 1.13 after 500 ns | 268, ss_cold, unbounded case | extracted core | missed |
+| Stage currents after wake-up (own row) | at most 2% | 1.13 after 500 ns | 268 at 1 us, ss_cold, unbounded case | extracted core | missed |
 | Flatness 1 MHz to 0.5 GHz (own row) | at most 1 dB | 0.81 to 0.90 | 1.21, ff_hot | extracted core | missed at ff_hot |
 | Bias headroom, every corner (own row) | at least 0 mV | 46.7 | -38.3, ff_hot | extracted core | missed |
 | Bandwidth over mismatch, slow corners (own row) | at least 17 GHz | | 19.52, ss_hot | extracted core | met |
@@ -69,20 +68,26 @@ fixed-seed samples; the kit's resistor mismatch is not centred, so their Zt read
 Drawn core (`signoff run signoff/core.toml`): DRC clean, LVS match, extraction with 66 fF
 of wiring, and the planted layout fault caught by LVS (doc/layout.rst).
 
-The chain meets its gain, bandwidth, noise and eye rows at every corner, at 0 to 110 uA,
-and under mismatch with the extracted core, but the run is far from signed off. The version 2
+The chain meets its gain, bandwidth, noise and eye rows at every corner, at 0 to 110 uA, and
+under mismatch with the extracted core, but the run is far from signed off. The version 2
 bias holds its feed gate, pass gate and trim on capacitors, so a wake-up after a long
-power-down or a light change during power-down does not return to the operating point. Two
-replacements were tried (versions 3 and 4, doc/bias.rst) and neither closes. Released
-headers (VCCS and a VCCF rail for the follower's collector) and a cascode on the bias core
-keep every HBT within 1.3 V of Vce on power-down entry, in a 40 ns pulse and in the first
-nanoseconds of every wake-up; what is left above 1.3 V comes from the wake-ups that do not
-return. VB1 at twice Q1's size and a faster VCCR loop brought the response within 1 dB of
-its midband below 0.5 GHz except at ff_hot. The trim corner at ff_hot, 95.8 kHz, is close to
-its 100 kHz row. The operating-point search is fragile with the kit's HBT self-heating
-(doc/failures/core-ff-hot-op.rst): in this run the op bench at ss_hot and 1.575 V and the lit
-startup run at ss_cold had no operating point. `signoff/pending` lists every open row with
-its best figure and reason, and CI prints it.
+power-down or a light change during power-down has not settled when the wake cases end, 1 us
+after PWDN falls: the trim, whose corner lies below 100 kHz, takes longer than that, and no
+bench runs long enough to time it. Two replacements were tried (versions 3 and 4,
+doc/bias.rst) and neither closes. Released headers (VCCS and a VCCF rail for the follower's
+collector) and a cascode on the bias core keep every HBT within 1.3 V of Vce on power-down
+entry, in a 40 ns pulse and in the first nanoseconds of every wake-up. The Vce row is missed
+in the first microsecond of the light-change wake-ups, whose stage currents have not
+returned by then (the listed 1.390 V); later in a wake-up from a long power-down, at ff_hot
+after that first microsecond, by more than the listed figure; and in operation at 1.575 V at
+the cold corners and at 27 C, when the light falls from the top of the input range to dark,
+until the trim follows. The op bench runs neither of the last two cases. VB1 at twice Q1's
+size and a faster VCCR loop brought the response within 1 dB of its midband below 0.5 GHz
+except at ff_hot. The trim corner at ff_hot, 95.8 kHz, is close to its 100 kHz row. The
+operating-point search is fragile with the kit's HBT self-heating
+(doc/failures/core-ff-hot-op.rst): in this run the op bench at ss_hot and 1.575 V and the
+lit startup run at ss_cold had no operating point. `signoff/pending` lists every open row
+with its best figure and reason, and CI prints it.
 
 ### Input range and overload
 
